@@ -1,0 +1,145 @@
+# Cell plans from sizes
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+MIM_DEVICE_AREA_UM2 = 5625.0
+MIM_TOTAL_AREA_UM2 = 174800.0
+MINIMUM_LENGTH_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
+MINIMUM_FINGER_UM = 0.30
+FINGER_GRID_NM = 10
+SWITCH_KEYS = {"device", "w_um", "l_um", "finger_w_um", "isolated"}
+CAPACITOR_KEYS = {"units", "unit_um", "columns"}
+
+SWITCH_PORTS = {
+    "sg13_hv_nmos": {"drain": "D", "gate": "G", "source": "S", "body": "VSS"},
+    "sg13_hv_pmos": {"drain": "D", "gate": "G", "source": "S", "body": "B"},
+}
+ISOLATED_PORTS = {"drain": "D", "gate": "G", "source": "S", "body": "B", "isolation": "ISO"}
+CAPACITOR_PORTS = {"top": "CFT", "bottom": "CFB"}
+PORT_ORDER = ("drain", "gate", "source", "body", "isolation", "top", "bottom")
+
+
+class SizeError(ValueError):
+    pass
+
+
+def read_sizes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: no such sizes file")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: not valid TOML ({error})") from None
+
+
+def switch_plan(name, sizes):
+    unknown = set(sizes) - SWITCH_KEYS
+    if unknown:
+        raise SizeError(f"{name}: unknown keys {sorted(unknown)}")
+    device = sizes.get("device")
+    if device not in MINIMUM_LENGTH_UM:
+        raise SizeError(f"{name}: device must be one of {sorted(MINIMUM_LENGTH_UM)}, not {device!r}")
+    for key in ("w_um", "l_um", "finger_w_um"):
+        if not isinstance(sizes.get(key), (int, float)) or sizes[key] <= 0:
+            raise SizeError(f"{name}: {key} must be a positive number")
+
+    # finger width on the 10 nm grid
+    finger_nm = sizes["finger_w_um"] * 1000
+    if abs(finger_nm - round(finger_nm / FINGER_GRID_NM) * FINGER_GRID_NM) > 1e-6:
+        raise SizeError(f"{name}: finger width {sizes['finger_w_um']} um is not a multiple of 10 nm")
+    if sizes["finger_w_um"] < MINIMUM_FINGER_UM:
+        raise SizeError(f"{name}: finger width {sizes['finger_w_um']} um is under {MINIMUM_FINGER_UM} um")
+    if sizes["l_um"] < MINIMUM_LENGTH_UM[device] - 1e-9:
+        raise SizeError(f"{name}: length {sizes['l_um']} um is under {MINIMUM_LENGTH_UM[device]} um")
+    fingers = sizes["w_um"] / sizes["finger_w_um"]
+    if abs(fingers - round(fingers)) > 1e-6:
+        raise SizeError(f"{name}: width {sizes['w_um']} um is not a whole number of {sizes['finger_w_um']} um fingers")
+
+    isolated = bool(sizes.get("isolated", False))
+    if isolated and device != "sg13_hv_nmos":
+        raise SizeError(f"{name}: only an NMOS switch can sit in an isolated p-well")
+    return {
+        "cell": name,
+        "kind": "switch",
+        "device": device,
+        "w_um": round(sizes["w_um"], 3),
+        "l_um": round(sizes["l_um"], 3),
+        "finger_w_um": round(sizes["finger_w_um"], 3),
+        "fingers": int(round(fingers)),
+        "isolated": isolated,
+        "ports": ISOLATED_PORTS if isolated else SWITCH_PORTS[device],
+    }
+
+
+def capacitor_plan(name, sizes):
+    unknown = set(sizes) - CAPACITOR_KEYS
+    if unknown:
+        raise SizeError(f"{name}: unknown keys {sorted(unknown)}")
+    for key in CAPACITOR_KEYS:
+        if not isinstance(sizes.get(key), (int, float)) or sizes[key] <= 0:
+            raise SizeError(f"{name}: {key} must be a positive number")
+    units = sizes["units"]
+    unit = sizes["unit_um"]
+    if unit * unit > MIM_DEVICE_AREA_UM2 + 1e-9:
+        raise SizeError(f"{name}: a {unit} um unit is over the {MIM_DEVICE_AREA_UM2:.0f} um2 a MIM device may have")
+    if units * unit * unit > MIM_TOTAL_AREA_UM2 + 1e-9:
+        raise SizeError(f"{name}: {units} units hold {units * unit * unit:.0f} um2 of MIM, over the {MIM_TOTAL_AREA_UM2:.0f} um2 budget")
+    return {
+        "cell": name,
+        "kind": "capacitor",
+        "units": int(units),
+        "unit_um": round(unit, 3),
+        "columns": int(min(sizes["columns"], units)),
+        "rows": int(math.ceil(units / min(sizes["columns"], units))),
+        "ports": CAPACITOR_PORTS,
+    }
+
+
+def plans(sizes):
+    result = []
+    for name, entry in sizes.items():
+        if not isinstance(entry, dict):
+            raise SizeError(f"{name}: expected a table of sizes")
+        if "device" in entry:
+            result.append(switch_plan(name, entry))
+        elif "units" in entry:
+            result.append(capacitor_plan(name, entry))
+        else:
+            raise SizeError(f"{name}: neither a switch nor a capacitor")
+    if not result:
+        raise SizeError("no cells in the sizes file")
+    return result
+
+
+def port_list(plan):
+    return [plan["ports"][role] for role in PORT_ORDER if role in plan["ports"]]
+
+
+def schematic(plan, source):
+    environment = jinja2.Environment(
+        loader=jinja2.PackageLoader("bhips", "templates"),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    template = environment.get_template(f"{plan['kind']}.spice.j2")
+    return template.render(plan=plan, ports=port_list(plan), source=source)
+
+
+def write_views(sizes_path, build):
+    build = Path(build)
+    (build / "layout").mkdir(parents=True, exist_ok=True)
+    (build / "spice").mkdir(parents=True, exist_ok=True)
+    written = []
+    for plan in plans(read_sizes(sizes_path)):
+        plan_path = build / "layout" / f"{plan['cell']}.json"
+        plan_path.write_text(json.dumps(plan, indent=2) + "\n")
+        spice_path = build / "spice" / f"{plan['cell']}.spice"
+        spice_path.write_text(schematic(plan, sizes_path))
+        print(f"layout: {plan['cell']} -> {plan_path}, {spice_path}")
+        written.append(plan)
+    return written

@@ -1,0 +1,29 @@
+# bhips command line
+import argparse
+import sys
+
+from bhips import cells
+
+
+def layout_command(arguments):
+    cells.write_views(arguments.sizes, arguments.build)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bhips", description="Sizes, draws and proves a three-level power stage on IHP SG13G2.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    layout = commands.add_parser("layout", help="write cell plans and schematics")
+    layout.add_argument("--sizes", default="tests/cases/first_cells.toml", help="sizes of the cells")
+    layout.add_argument("--build", default="build", help="build folder")
+    layout.set_defaults(run=layout_command)
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except cells.SizeError as error:
+        print(f"bhips: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+# Power switch cells
+from .shapes import Canvas, boxes, pcell, snap
+
+SOURCE_DRAIN_METAL = 0.26
+STRAP_WIDTH = 0.30
+VIA1_SIZE = 0.19
+VIA1_SPACE = 0.29
+VIA1_END = 0.10
+CONTACT_SIZE = 0.16
+CONTACT_SPACE = 0.24
+GATE_BAR_BOTTOM = -1.30
+GATE_METAL = (-1.15, -0.85)
+BUS_GAP = 0.60
+BUS_HEIGHT = 2.00
+RING_CLEARANCE = 1.00
+RING_WIDTH = 0.60
+IMPLANT_MARGIN = 0.20
+OXIDE_MARGIN = 0.50
+WELL_MARGIN = 1.00
+ISOLATION_CLEARANCE = 1.50
+ISOLATION_WELL = 1.05
+
+
+def draw_switch(layout, cell, plan):
+    """Multi-finger hv switch with drain and source combs on Metal2 and a tap ring."""
+    canvas = Canvas(layout, cell)
+    kind = plan["device"]
+    finger_width = plan["finger_w_um"]
+    device = pcell(
+        layout,
+        "nmosHV" if kind == "sg13_hv_nmos" else "pmosHV",
+        w=f"{snap(finger_width * plan['fingers']):.3f}u",
+        l=f"{plan['l_um']:.3f}u",
+        ng=plan["fingers"],
+    )
+    canvas.place(device)
+
+    # source and drain strips of the PCell, left to right
+    strips = sorted(boxes(layout, device, "Metal1"), key=lambda box: box.left)
+    strips = [box for box in strips if box.height() > finger_width / 2]
+    gates = sorted(boxes(layout, device, "GatPoly"), key=lambda box: box.left)
+    if len(strips) != plan["fingers"] + 1 or len(gates) != plan["fingers"]:
+        raise RuntimeError(f"{cell.name}: the PCell drew {len(strips)} strips and {len(gates)} gates for {plan['fingers']} fingers")
+
+    drain_bottom = finger_width + BUS_GAP
+    drain_top = drain_bottom + BUS_HEIGHT
+    source_top = GATE_BAR_BOTTOM - BUS_GAP
+    source_bottom = source_top - BUS_HEIGHT
+    left = strips[0].left - (STRAP_WIDTH - strips[0].width()) / 2
+    right = strips[-1].right + (STRAP_WIDTH - strips[-1].width()) / 2
+
+    # widen strips and drop Via1 and Metal2 on them
+    for index, strip in enumerate(strips):
+        centre = strip.center().x
+        canvas.box("Metal1", centre - SOURCE_DRAIN_METAL / 2, 0.0, centre + SOURCE_DRAIN_METAL / 2, finger_width)
+        canvas.cuts("Via1", centre - VIA1_SIZE / 2, VIA1_END, centre + VIA1_SIZE / 2, finger_width - VIA1_END, VIA1_SIZE, VIA1_SPACE)
+        if index % 2 == 0:
+            canvas.box("Metal2", centre - STRAP_WIDTH / 2, source_top, centre + STRAP_WIDTH / 2, finger_width)
+        else:
+            canvas.box("Metal2", centre - STRAP_WIDTH / 2, 0.0, centre + STRAP_WIDTH / 2, drain_bottom)
+
+    # drain and source buses
+    canvas.box("Metal2", left, drain_bottom, right, drain_top)
+    canvas.box("Metal2", left, source_bottom, right, source_top)
+
+    # gate bar below the fingers
+    gate_left = gates[0].left
+    gate_right = gates[-1].right
+    canvas.box("GatPoly", gate_left, GATE_BAR_BOTTOM, gate_right, gates[0].bottom)
+    canvas.cuts("Cont", gate_left, GATE_METAL[0], gate_right, GATE_METAL[1], CONTACT_SIZE, CONTACT_SPACE)
+    canvas.box("Metal1", gate_left, GATE_METAL[0], gate_right, GATE_METAL[1])
+
+    # pSD over the PMOS gate bar
+    if kind == "sg13_hv_pmos":
+        implant = boxes(layout, device, "pSD")[0]
+        canvas.box("pSD", implant.left, GATE_BAR_BOTTOM - IMPLANT_MARGIN, implant.right, implant.bottom)
+
+    # tap ring
+    inner_left = min(left, gate_left, device.dbbox().left) - RING_CLEARANCE
+    inner_right = max(right, gate_right, device.dbbox().right) + RING_CLEARANCE
+    inner_bottom = source_bottom - RING_CLEARANCE
+    inner_top = drain_top + RING_CLEARANCE
+    outer = (
+        snap(inner_left - RING_WIDTH),
+        snap(inner_bottom - RING_WIDTH),
+        snap(inner_right + RING_WIDTH),
+        snap(inner_top + RING_WIDTH),
+    )
+    draw_ring(canvas, outer, p_type=(kind == "sg13_hv_nmos"))
+
+    # labels
+    ports = plan["ports"]
+    middle = snap((left + right) / 2)
+    canvas.label("Metal2.text", ports["drain"], middle, snap((drain_bottom + drain_top) / 2))
+    canvas.label("Metal2.text", ports["source"], middle, snap((source_bottom + source_top) / 2))
+    canvas.label("Metal1.text", ports["gate"], snap((gate_left + gate_right) / 2), snap(sum(GATE_METAL) / 2))
+    canvas.label("Metal1.text", ports["body"], snap(outer[0] + RING_WIDTH / 2), snap((outer[1] + outer[3]) / 2))
+
+    # oxide and well
+    edge = (outer[0] - OXIDE_MARGIN, outer[1] - OXIDE_MARGIN, outer[2] + OXIDE_MARGIN, outer[3] + OXIDE_MARGIN)
+    canvas.box("ThickGateOx", *edge)
+    if kind == "sg13_hv_pmos":
+        canvas.box("NWell", outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
+
+    # isolation box around the p-well
+    if plan.get("isolated"):
+        inner = (
+            outer[0] - ISOLATION_CLEARANCE,
+            outer[1] - ISOLATION_CLEARANCE,
+            outer[2] + ISOLATION_CLEARANCE,
+            outer[3] + ISOLATION_CLEARANCE,
+        )
+        box = pcell(
+            layout,
+            "isolbox",
+            l=f"{snap(inner[2] - inner[0] + 2 * ISOLATION_WELL):.3f}u",
+            w=f"{snap(inner[3] - inner[1] + 2 * ISOLATION_WELL):.3f}u",
+            cont_ring="O",
+        )
+        canvas.place(box, inner[0], inner[1])
+        canvas.label("Metal1.text", ports["isolation"], snap(inner[0] - 0.54), snap((inner[1] + inner[3]) / 2))
+
+
+def draw_ring(canvas, outer, p_type):
+    """Tap ring of Activ, contacts and Metal1; p+ under pSD or n+ without it."""
+    left, bottom, right, top = outer
+    canvas.ring("Activ", left, bottom, right, top, RING_WIDTH)
+    canvas.ring("Metal1", left, bottom, right, top, RING_WIDTH)
+    if p_type:
+        canvas.ring(
+            "pSD",
+            left - IMPLANT_MARGIN,
+            bottom - IMPLANT_MARGIN,
+            right + IMPLANT_MARGIN,
+            top + IMPLANT_MARGIN,
+            RING_WIDTH + 2 * IMPLANT_MARGIN,
+        )
+
+    # contacts along the sides, corners on the horizontal sides
+    inset = (RING_WIDTH - CONTACT_SIZE) / 2
+    canvas.cuts("Cont", left + inset, bottom + inset, right - inset, bottom + inset + CONTACT_SIZE, CONTACT_SIZE, CONTACT_SPACE)
+    canvas.cuts("Cont", left + inset, top - inset - CONTACT_SIZE, right - inset, top - inset, CONTACT_SIZE, CONTACT_SPACE)
+    side_bottom = bottom + RING_WIDTH + CONTACT_SPACE
+    side_top = top - RING_WIDTH - CONTACT_SPACE
+    canvas.cuts("Cont", left + inset, side_bottom, left + inset + CONTACT_SIZE, side_top, CONTACT_SIZE, CONTACT_SPACE)
+    canvas.cuts("Cont", right - inset - CONTACT_SIZE, side_bottom, right - inset, side_top, CONTACT_SIZE, CONTACT_SPACE)

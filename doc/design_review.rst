@@ -1,0 +1,90 @@
+Design review
+=============
+
+This table answers the findings of the design review of the architecture and the cases of the second review of the plan. Each row gives the failing case, how serious it is, what the design does about it, and the test or run that covers it. Where that test is not built yet, the row names the row of ``signoff/pending`` that stands until it is. Nothing in the second review was simulated here. Its cases are recorded as read, and each waits on the part it concerns.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 30 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - A C_F of about 1.4 nF needs about 950,000 um2 of MIM, and the kit's DRC deck flags more than 174,800 um2 in one layout (MIM.gR).
+     - All MIM goes to C_F and stays within 174,800 um2. bhips_cf holds 31 units of 75 x 75 um, which is 174,375 um2. Decoupling and the clamp's RC use hv MOS capacitors. The efficiency row is expected out of reach and its attempts are to be recorded.
+     - ``signoff run`` drc on bhips_cf. ``tests/test_cells.py`` refuses a unit of 75.005 um and a 32nd unit. The stage and the efficiency attempts wait on ``release1:cell:bhips_stage`` and ``bhips:spec:efficiency``.
+   * - 2
+     - serious
+     - During a dead time the inductor drives SW or CFB a body-diode drop past its rail, which takes a switch over 2.2 V at ff.
+     - Zero-voltage switching, turn-on from each switch's own V_DS, a V_DS budget per edge in the sizing, and N2 in an isolated p-well tied to CFB.
+     - bhips_nsw_iso is drawn in the kit's isolbox and passes ``signoff run`` lvs with its body B as a net of its own. The driver bench and the power bench wait on ``release1:cell:bhips_driver`` and ``bhips:spec:vds_peak``.
+   * - 3
+     - serious
+     - The inner drivers take about 20 pC a period from C_F, and open loop V_CF drifts away from VDD/2.
+     - The benches' stand-in controller trims PWM_B against PWM_A from V(CFT) - V(CFB) against VREF. The sizing counts the flying-domain drain.
+     - Waits on ``bhips:spec:cf_ripple``.
+   * - 4
+     - serious
+     - A power bench started from ``.ic`` with ``uic`` starts C_F empty, and without ``uic`` puts 0.5 A through the inductor. A window inside the LC transient reads 76 % against 93 % settled.
+     - The bench starts as the chip does, settles, checks V_OUT and V_CF before it measures, and takes output power at SW.
+     - Waits on ``bhips:spec:efficiency``.
+   * - 5
+     - serious
+     - CI had no time budget and came to about 58 minutes on two cores.
+     - Each bench lands with its timed run, within the budget of the architecture.
+     - Each issue's timed ``.ci/run``. The benches wait on the ``bhips:spec`` rows.
+   * - 6
+     - serious
+     - With no feasible point the optimiser wrote nothing, so every later step failed unmeasured.
+     - The optimiser writes the best point that meets every other row, names the missed rows and exits 0.
+     - Waits on ``release1:study:optimiser``.
+   * - 7
+     - major
+     - The loss model left out dead-time conduction, N2's body effect, the pad's capacitance on SW and wire resistance.
+     - The loss model counts every term, each compared with a schematic-level ngspice run.
+     - Waits on ``release1:study:optimiser``.
+   * - 8
+     - major
+     - Device data taken at 3.3 V drive and no body bias understate N2's resistance at ss by a factor of two or more.
+     - Device data are taken at each corner's own supply, at the drive and body bias that each switch sees.
+     - Waits on ``release1:study:width_optimum``.
+   * - 9
+     - major
+     - A pad sized for least area at tt fails at ss and puts 4.4 pF on SW.
+     - The pad is sized at its worst corner, least capacitance on SW first and least area second, and the stage is sized again with the pad's capacitance.
+     - Waits on ``bhips:spec:pad_voltage``, ``release1:cell:bhips_pad`` and ``release1:stretch:pad_cap``.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - No.
+     - Case
+     - Rule for the part
+     - State
+   * - 1
+     - Switch resistance limits the inductor current in the charging state, so at 1.2 V and ss the current may never reverse and zero-voltage switching fails although a lossless ripple formula says it holds.
+     - The sizing computes the current ramps with switch resistance at every corner, and holds current reversal as a joint constraint on the widths, L and f_sw before it budgets the losses.
+     - Not built yet. Listed under ``release1:study:optimiser`` and ``bhips:spec:vds_peak``.
+   * - 2
+     - When EN rises the pre-charge stops, and the inner drivers empty C_F during soft start faster than the small load current refills it, so P1 then blocks more than 2.2 V.
+     - The flying domain is fed from VDD during soft start, with enough current for the inner drivers, until the load current holds V_CF.
+     - Not built yet. Listed under ``bhips:spec:vds_startup`` and ``release1:cell:bhips_precharge``.
+   * - 3
+     - An edge that the inductor does not drive (start-up with no current, or V_OUT near VDD/2 with positive current) never trips the V_DS detector, or lets a body diode conduct through a dead time that no V_DS row covers.
+     - The driver has a maximum dead time that forces turn-on, the V_DS budget includes edges with positive current, and power.vds_peak_v is measured from EN rising to the end of the run.
+     - Not built yet. Listed under ``release1:cell:bhips_driver`` and ``bhips:spec:vds_peak``.
+   * - 4
+     - A balance trim that moves the falling edges can drive V_CF the wrong way, because the longer PWM_A pulse raises the current in the following PWM_B pulse.
+     - The falling edges stay 180 degrees apart and the rising edges move, so a wider PWM_A charges C_F. The sign is checked at both outputs and every corner, and the datasheet states it.
+     - Not built yet. Listed under ``bhips:spec:cf_ripple``.

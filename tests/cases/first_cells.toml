@@ -1,0 +1,25 @@
+# First cell sizes, until the sizing writes build/stage.json
+
+[bhips_nsw]
+device = "sg13_hv_nmos"
+w_um = 500.0
+l_um = 0.45
+finger_w_um = 10.0
+
+[bhips_psw]
+device = "sg13_hv_pmos"
+w_um = 1200.0
+l_um = 0.40
+finger_w_um = 20.0
+
+[bhips_nsw_iso]
+device = "sg13_hv_nmos"
+w_um = 500.0
+l_um = 0.45
+finger_w_um = 10.0
+isolated = true
+
+[bhips_cf]
+units = 31
+unit_um = 75.0
+columns = 8
