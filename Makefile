@@ -6,7 +6,7 @@ BUILD ?= build
 CELLS := bhips_nsw bhips_psw bhips_nsw_iso bhips_cf
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install views gds check-layout test signoff
+.PHONY: all install views gds extract measure check-layout test signoff
 
 all: install gds
 
@@ -28,6 +28,14 @@ gds: views
 		$(KLAYOUT) -zz -r bhips/layout/draw.py -rd plan=$(BUILD)/layout/$$cell.json -rd gds=$(BUILD)/gds/$$cell.gds || exit 1; \
 	done
 
+# extracted netlists of every cell, as sign-off extracts them
+extract:
+	signoff extract signoff/bhips.toml
+
+# on-resistance and capacitance at every corner
+measure:
+	@for corner in tt ss ff; do $(PYTHON) -m bhips.cli measure --corner $$corner || exit 1; done
+
 # guard rings of the switch cells
 check-layout:
 	$(PYTHON) -m bhips.checks.guard_ring --nmos-body VSS $(BUILD)/gds/bhips_nsw.gds
@@ -40,6 +48,7 @@ signoff:
 	exit $$status
 
 test: install gds
+	$(MAKE) extract
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-layout
 	$(MAKE) signoff

@@ -6,12 +6,15 @@ from pathlib import Path
 
 import jinja2
 
+from bhips.current import Limits
+from bhips.layout import rules
+
 MIM_DEVICE_AREA_UM2 = 5625.0
 MIM_TOTAL_AREA_UM2 = 174800.0
 MINIMUM_LENGTH_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
 MINIMUM_FINGER_UM = 0.30
 FINGER_GRID_NM = 10
-SWITCH_KEYS = {"device", "w_um", "l_um", "finger_w_um", "isolated"}
+SWITCH_KEYS = {"device", "w_um", "l_um", "finger_w_um", "current_ma", "isolated"}
 CAPACITOR_KEYS = {"units", "unit_um", "columns"}
 
 SWITCH_PORTS = {
@@ -44,7 +47,7 @@ def switch_plan(name, sizes):
     device = sizes.get("device")
     if device not in MINIMUM_LENGTH_UM:
         raise SizeError(f"{name}: device must be one of {sorted(MINIMUM_LENGTH_UM)}, not {device!r}")
-    for key in ("w_um", "l_um", "finger_w_um"):
+    for key in ("w_um", "l_um", "finger_w_um", "current_ma"):
         if not isinstance(sizes.get(key), (int, float)) or sizes[key] <= 0:
             raise SizeError(f"{name}: {key} must be a positive number")
 
@@ -63,6 +66,7 @@ def switch_plan(name, sizes):
     isolated = bool(sizes.get("isolated", False))
     if isolated and device != "sg13_hv_nmos":
         raise SizeError(f"{name}: only an NMOS switch can sit in an isolated p-well")
+    straps = strap_plan(name, sizes["l_um"], sizes["finger_w_um"], int(round(fingers)), sizes["current_ma"])
     return {
         "cell": name,
         "kind": "switch",
@@ -73,6 +77,58 @@ def switch_plan(name, sizes):
         "fingers": int(round(fingers)),
         "isolated": isolated,
         "ports": ISOLATED_PORTS if isolated else SWITCH_PORTS[device],
+        **straps,
+    }
+
+
+def floor_grid(value, grid=0.005):
+    return round(math.floor(value / grid + 1e-9) * grid, 3)
+
+
+def ceil_grid(value, grid=0.005):
+    return round(math.ceil(value / grid - 1e-9) * grid, 3)
+
+
+def strap_plan(name, length, finger_width, fingers, current_ma, limits=None):
+    """Metal over the fingers and on the buses for the switch's current."""
+    limits = limits or Limits()
+    pitch = round(length + rules.SOURCE_DRAIN_REGION, 3)
+    width = floor_grid(pitch - rules.STRAP_SPACE)
+
+    # an inner strip collects two fingers
+    strip_ma = current_ma * (2.0 / fingers if fingers > 1 else 1.0)
+    per_metal = limits.wire_ma("Metal2", width)
+    metals = max(1, math.ceil(strip_ma / per_metal - 1e-9))
+    if metals > len(rules.STRAP_METALS):
+        raise SizeError(f"{name}: {strip_ma:.2f} mA a strip needs {metals} metals of {width} um; use more fingers")
+
+    # cuts along a strip
+    vias = rules.cuts_in_row(finger_width - 2 * rules.VIA_END, rules.VIA_SIZE, rules.VIA_SPACE)
+    if limits.cut_ma("Via1", vias) < strip_ma:
+        raise SizeError(f"{name}: {vias} vias along a {finger_width} um finger carry under {strip_ma:.2f} mA")
+
+    # buses on every metal from Metal2 to TopMetal1
+    per_um = sum(limits.wire_ma(metal, 1.0) for metal in rules.BUS_METALS)
+    height = max(rules.MINIMUM_BUS_HEIGHT, ceil_grid(current_ma / per_um, 0.1))
+    bus_length = fingers * pitch + width
+    columns = rules.cuts_in_row(bus_length - 2 * rules.VIA_END, rules.VIA_SIZE, rules.VIA_SPACE)
+    rows = rules.cuts_in_row(height - 2 * rules.VIA_END, rules.VIA_SIZE, rules.VIA_SPACE)
+    top_columns = rules.cuts_in_row(bus_length - 2 * rules.TOP_VIA_INSET, rules.TOP_VIA_SIZE, rules.TOP_VIA_SPACE)
+    top_rows = rules.cuts_in_row(height - 2 * rules.TOP_VIA_INSET, rules.TOP_VIA_SIZE, rules.TOP_VIA_SPACE)
+    bus_cut_ma = min(limits.cut_ma("Via2", columns * rows), limits.cut_ma("TopVia1", top_columns * top_rows))
+    if bus_cut_ma < current_ma:
+        raise SizeError(f"{name}: the bus vias carry {bus_cut_ma:.1f} mA, under {current_ma} mA")
+
+    return {
+        "current_ma": current_ma,
+        "pitch_um": pitch,
+        "strip_current_ma": round(strip_ma, 4),
+        "strap_width_um": width,
+        "strap_metals": list(rules.STRAP_METALS[:metals]),
+        "strap_capacity_ma": round(per_metal * metals, 4),
+        "bus_height_um": height,
+        "bus_capacity_ma": round(sum(limits.wire_ma(metal, height) for metal in rules.BUS_METALS), 3),
+        "bus_cut_capacity_ma": round(bus_cut_ma, 3),
     }
 
 

@@ -2,11 +2,19 @@
 import argparse
 import sys
 
-from bhips import cells
+from bhips import cells, measure
 
 
 def layout_command(arguments):
     cells.write_views(arguments.sizes, arguments.build)
+    return 0
+
+
+def measure_command(arguments):
+    rows = measure.measure_cells(arguments.build, arguments.corner)
+    print(f"{'cell':<16}{'view':<12}{'figure':<10}{'value':>10}")
+    for row in rows:
+        print(f"{row['cell']:<16}{row['view']:<12}{row['figure']:<10}{row['value']:>10.4g}")
     return 0
 
 
@@ -17,10 +25,14 @@ def main(argv=None):
     layout.add_argument("--sizes", default="tests/cases/first_cells.toml", help="sizes of the cells")
     layout.add_argument("--build", default="build", help="build folder")
     layout.set_defaults(run=layout_command)
+    measuring = commands.add_parser("measure", help="simulate the drawn cells, schematic and extracted")
+    measuring.add_argument("--build", default="build", help="build folder")
+    measuring.add_argument("--corner", default="tt", help="corner of the specification")
+    measuring.set_defaults(run=measure_command)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except cells.SizeError as error:
+    except (cells.SizeError, measure.MeasureError) as error:
         print(f"bhips: {error}", file=sys.stderr)
         return 2
 

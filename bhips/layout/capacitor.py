@@ -4,7 +4,7 @@ from .shapes import Canvas, pcell, snap
 UNIT_GAP = 3.0
 PLATE_OVERHANG = 0.6
 TOP_PLATE_INSET = 0.33
-STRAP_FRACTION = 0.25
+STRAP_FRACTION = 0.5
 
 
 def draw_capacitor(layout, cell, plan):

@@ -1,28 +1,32 @@
 # Power switch cells
+from .rules import (
+    BUS_GAP,
+    BUS_METALS,
+    CONTACT_SIZE,
+    CONTACT_SPACE,
+    CUT_BELOW,
+    GATE_BAR_BOTTOM,
+    GATE_METAL,
+    IMPLANT_MARGIN,
+    ISOLATION_CLEARANCE,
+    ISOLATION_WELL,
+    OXIDE_MARGIN,
+    RING_CLEARANCE,
+    RING_WIDTH,
+    SOURCE_DRAIN_METAL,
+    TOP_VIA_INSET,
+    TOP_VIA_SIZE,
+    TOP_VIA_SPACE,
+    VIA_END,
+    VIA_SIZE,
+    VIA_SPACE,
+    WELL_MARGIN,
+)
 from .shapes import Canvas, boxes, pcell, snap
-
-SOURCE_DRAIN_METAL = 0.26
-STRAP_WIDTH = 0.30
-VIA1_SIZE = 0.19
-VIA1_SPACE = 0.29
-VIA1_END = 0.10
-CONTACT_SIZE = 0.16
-CONTACT_SPACE = 0.24
-GATE_BAR_BOTTOM = -1.30
-GATE_METAL = (-1.15, -0.85)
-BUS_GAP = 0.60
-BUS_HEIGHT = 2.00
-RING_CLEARANCE = 1.00
-RING_WIDTH = 0.60
-IMPLANT_MARGIN = 0.20
-OXIDE_MARGIN = 0.50
-WELL_MARGIN = 1.00
-ISOLATION_CLEARANCE = 1.50
-ISOLATION_WELL = 1.05
 
 
 def draw_switch(layout, cell, plan):
-    """Multi-finger hv switch with drain and source combs on Metal2 and a tap ring."""
+    """Multi-finger hv switch with drain and source combs, buses up to TopMetal1 and a tap ring."""
     canvas = Canvas(layout, cell)
     kind = plan["device"]
     finger_width = plan["finger_w_um"]
@@ -41,27 +45,42 @@ def draw_switch(layout, cell, plan):
     gates = sorted(boxes(layout, device, "GatPoly"), key=lambda box: box.left)
     if len(strips) != plan["fingers"] + 1 or len(gates) != plan["fingers"]:
         raise RuntimeError(f"{cell.name}: the PCell drew {len(strips)} strips and {len(gates)} gates for {plan['fingers']} fingers")
+    pitch = strips[1].center().x - strips[0].center().x
+    if abs(pitch - plan["pitch_um"]) > 1e-3:
+        raise RuntimeError(f"{cell.name}: the PCell's pitch is {pitch:.3f} um, the plan's {plan['pitch_um']} um")
 
+    strap = plan["strap_width_um"]
+    metals = plan["strap_metals"]
+    bus_height = plan["bus_height_um"]
     drain_bottom = finger_width + BUS_GAP
-    drain_top = drain_bottom + BUS_HEIGHT
+    drain_top = drain_bottom + bus_height
     source_top = GATE_BAR_BOTTOM - BUS_GAP
-    source_bottom = source_top - BUS_HEIGHT
-    left = strips[0].left - (STRAP_WIDTH - strips[0].width()) / 2
-    right = strips[-1].right + (STRAP_WIDTH - strips[-1].width()) / 2
+    source_bottom = source_top - bus_height
+    left = snap(strips[0].center().x - strap / 2)
+    right = snap(strips[-1].center().x + strap / 2)
 
-    # widen strips and drop Via1 and Metal2 on them
+    # widen strips and stack straps with vias along them
     for index, strip in enumerate(strips):
         centre = strip.center().x
         canvas.box("Metal1", centre - SOURCE_DRAIN_METAL / 2, 0.0, centre + SOURCE_DRAIN_METAL / 2, finger_width)
-        canvas.cuts("Via1", centre - VIA1_SIZE / 2, VIA1_END, centre + VIA1_SIZE / 2, finger_width - VIA1_END, VIA1_SIZE, VIA1_SPACE)
         if index % 2 == 0:
-            canvas.box("Metal2", centre - STRAP_WIDTH / 2, source_top, centre + STRAP_WIDTH / 2, finger_width)
+            bottom, top = source_top, finger_width
         else:
-            canvas.box("Metal2", centre - STRAP_WIDTH / 2, 0.0, centre + STRAP_WIDTH / 2, drain_bottom)
+            bottom, top = 0.0, drain_bottom
+        for metal in metals:
+            canvas.box(metal, centre - strap / 2, bottom, centre + strap / 2, top)
+            canvas.cuts(CUT_BELOW[metal], centre - VIA_SIZE / 2, VIA_END, centre + VIA_SIZE / 2, finger_width - VIA_END, VIA_SIZE, VIA_SPACE)
 
-    # drain and source buses
-    canvas.box("Metal2", left, drain_bottom, right, drain_top)
-    canvas.box("Metal2", left, source_bottom, right, source_top)
+    # drain and source buses on every metal up to TopMetal1
+    for bottom, top in ((drain_bottom, drain_top), (source_bottom, source_top)):
+        for metal in BUS_METALS:
+            canvas.box(metal, left, bottom, right, top)
+            if metal == "Metal2":
+                continue
+            if metal == "TopMetal1":
+                canvas.cuts("TopVia1", left + TOP_VIA_INSET, bottom + TOP_VIA_INSET, right - TOP_VIA_INSET, top - TOP_VIA_INSET, TOP_VIA_SIZE, TOP_VIA_SPACE)
+            else:
+                canvas.cuts(CUT_BELOW[metal], left + VIA_END, bottom + VIA_END, right - VIA_END, top - VIA_END, VIA_SIZE, VIA_SPACE)
 
     # gate bar below the fingers
     gate_left = gates[0].left
@@ -91,8 +110,8 @@ def draw_switch(layout, cell, plan):
     # labels
     ports = plan["ports"]
     middle = snap((left + right) / 2)
-    canvas.label("Metal2.text", ports["drain"], middle, snap((drain_bottom + drain_top) / 2))
-    canvas.label("Metal2.text", ports["source"], middle, snap((source_bottom + source_top) / 2))
+    canvas.label("TopMetal1.text", ports["drain"], middle, snap((drain_bottom + drain_top) / 2))
+    canvas.label("TopMetal1.text", ports["source"], middle, snap((source_bottom + source_top) / 2))
     canvas.label("Metal1.text", ports["gate"], snap((gate_left + gate_right) / 2), snap(sum(GATE_METAL) / 2))
     canvas.label("Metal1.text", ports["body"], snap(outer[0] + RING_WIDTH / 2), snap((outer[1] + outer[3]) / 2))
 

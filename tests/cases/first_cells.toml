@@ -1,22 +1,27 @@
 # First cell sizes, until the sizing writes build/stage.json
+# current_ma is the design current of each switch, the inductor RMS current of the
+# architecture budget (about 38 mA) rounded up.
 
 [bhips_nsw]
 device = "sg13_hv_nmos"
 w_um = 500.0
 l_um = 0.45
 finger_w_um = 10.0
+current_ma = 40.0
 
 [bhips_psw]
 device = "sg13_hv_pmos"
 w_um = 1200.0
 l_um = 0.40
 finger_w_um = 20.0
+current_ma = 40.0
 
 [bhips_nsw_iso]
 device = "sg13_hv_nmos"
 w_um = 500.0
 l_um = 0.45
 finger_w_um = 10.0
+current_ma = 40.0
 isolated = true
 
 [bhips_cf]
