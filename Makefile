@@ -1,12 +1,14 @@
 # bhips build
 PYTHON ?= .venv/bin/python
 KLAYOUT ?= klayout
-SIZES ?= tests/cases/first_cells.toml
+SPEC ?= tests/cases/pa_driver.toml
+DEVICES ?= data/sg13g2_devices.json
+SIZES ?= $(BUILD)/stage.json
 BUILD ?= build
-CELLS := bhips_nsw bhips_psw bhips_nsw_iso bhips_cf
+CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install views gds extract measure check-layout test signoff
+.PHONY: all install devices stage views gds extract measure check-layout test signoff
 
 all: install gds
 
@@ -18,8 +20,17 @@ install: .venv/bin/python
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
+# device data, committed; remake it only when the kit changes
+devices: install
+	$(PYTHON) -m bhips.cli char --jobs 3 --out $(DEVICES)
+
+# stage sizing
+stage: $(BUILD)/stage.json
+$(BUILD)/stage.json: $(SPEC) $(DEVICES) signoff/bhips.limits.toml $(wildcard bhips/*.py) | install
+	$(PYTHON) -m bhips.cli size stage --spec $(SPEC) --devices $(DEVICES) --out $@
+
 # cell plans and schematics
-views:
+views: $(if $(filter $(BUILD)/stage.json,$(SIZES)),stage)
 	$(PYTHON) -m bhips.cli layout --sizes $(SIZES) --build $(BUILD)
 
 # layouts from the plans
@@ -40,6 +51,7 @@ measure:
 check-layout:
 	$(PYTHON) -m bhips.checks.guard_ring --nmos-body VSS $(BUILD)/gds/bhips_nsw.gds
 	$(PYTHON) -m bhips.checks.guard_ring --pmos-well B $(BUILD)/gds/bhips_psw.gds
+	$(PYTHON) -m bhips.checks.guard_ring --pmos-well B $(BUILD)/gds/bhips_psw_inner.gds
 	$(PYTHON) -m bhips.checks.guard_ring --nmos-body B $(BUILD)/gds/bhips_nsw_iso.gds
 
 signoff:

@@ -7,6 +7,7 @@ from pathlib import Path
 import jinja2
 
 from bhips.current import Limits
+from bhips.errors import BhipsError
 from bhips.layout import rules
 
 MIM_DEVICE_AREA_UM2 = 5625.0
@@ -26,14 +27,23 @@ CAPACITOR_PORTS = {"top": "CFT", "bottom": "CFB"}
 PORT_ORDER = ("drain", "gate", "source", "body", "isolation", "top", "bottom")
 
 
-class SizeError(ValueError):
+class SizeError(BhipsError, ValueError):
     pass
 
 
 def read_sizes(path):
+    """Cell sizes from a TOML file or from the "cells" table of build/stage.json."""
     path = Path(path)
     if not path.is_file():
         raise SizeError(f"{path}: no such sizes file")
+    if path.suffix == ".json":
+        try:
+            data = json.loads(path.read_text())
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
+            raise SizeError(f"{path}: not valid JSON ({error})") from None
+        if not isinstance(data, dict) or not isinstance(data.get("cells"), dict):
+            raise SizeError(f"{path}: no cells table")
+        return data["cells"]
     try:
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:

@@ -3,6 +3,7 @@ import argparse
 import sys
 
 from bhips import cells, measure
+from bhips.errors import BhipsError
 
 
 def layout_command(arguments):
@@ -18,21 +19,53 @@ def measure_command(arguments):
     return 0
 
 
+def char_command(arguments):
+    from bhips import characterise
+    return characterise.run(arguments)
+
+
+def size_command(arguments):
+    from bhips import sizing
+    return sizing.run(arguments)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bhips", description="Sizes, draws and proves a three-level power stage on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
+
+    # device data
+    characterising = commands.add_parser("char", help="measure the kit's devices per micron in ngspice at every corner")
+    characterising.add_argument("--limits", default="signoff/bhips.limits.toml", help="specification that names the corners")
+    characterising.add_argument("--out", default="data/sg13g2_devices.json", help="device data to write")
+    characterising.add_argument("--build", default="build", help="build folder for the ngspice runs")
+    characterising.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side, one thread each")
+    characterising.set_defaults(run=char_command)
+
+    # stage sizing
+    sizing = commands.add_parser("size", help="size the stage from a specification")
+    sizing.add_argument("block", choices=["stage"], help="block to size")
+    sizing.add_argument("--spec", default="tests/cases/pa_driver.toml", help="specification file")
+    sizing.add_argument("--devices", default="data/sg13g2_devices.json", help="device data")
+    sizing.add_argument("--out", default="build/stage.json", help="sizes to write")
+    sizing.add_argument("--thesis-example", action="store_true", help="recompute the minimum C_F of the thesis's example and stop")
+    sizing.set_defaults(run=size_command)
+
+    # cell views
     layout = commands.add_parser("layout", help="write cell plans and schematics")
-    layout.add_argument("--sizes", default="tests/cases/first_cells.toml", help="sizes of the cells")
+    layout.add_argument("--sizes", default="build/stage.json", help="sizes of the cells, build/stage.json or a TOML file")
     layout.add_argument("--build", default="build", help="build folder")
     layout.set_defaults(run=layout_command)
+
+    # cell measurements
     measuring = commands.add_parser("measure", help="simulate the drawn cells, schematic and extracted")
     measuring.add_argument("--build", default="build", help="build folder")
     measuring.add_argument("--corner", default="tt", help="corner of the specification")
     measuring.set_defaults(run=measure_command)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (cells.SizeError, measure.MeasureError) as error:
+    except BhipsError as error:
         print(f"bhips: {error}", file=sys.stderr)
         return 2
 

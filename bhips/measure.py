@@ -11,6 +11,7 @@ from pathlib import Path
 import jinja2
 
 from bhips.cells import PORT_ORDER
+from bhips.errors import BhipsError
 
 PROBE_V = 0.05
 FREQUENCY_HZ = 1e6
@@ -18,7 +19,7 @@ TIMEOUT_S = 120
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class MeasureError(RuntimeError):
+class MeasureError(BhipsError, RuntimeError):
     pass
 
 

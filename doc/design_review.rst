@@ -19,7 +19,7 @@ Findings of the design review
      - serious
      - A C_F of about 1.4 nF needs about 950,000 um2 of MIM, and the kit's DRC deck flags more than 174,800 um2 in one layout (MIM.gR).
      - All MIM goes to C_F and stays within 174,800 um2. bhips_cf holds 31 units of 75 x 75 um, which is 174,375 um2. Decoupling and the clamp's RC use hv MOS capacitors. The efficiency row is expected out of reach and its attempts are to be recorded.
-     - ``signoff run`` drc on bhips_cf. ``tests/test_cells.py`` refuses a unit of 75.005 um and a 32nd unit. The stage and the efficiency attempts wait on ``release1:cell:bhips_stage`` and ``bhips:spec:efficiency``.
+     - ``signoff run`` drc on bhips_cf. ``tests/test_cells.py`` refuses a unit of 75.005 um and a 32nd unit. ``tests/test_spec.py`` refuses a MIM budget over 174,800 um2, and ``tests/test_sizing.py`` shows that a budget one um2 under the chosen C_F changes the optimiser's choice. The stage and the efficiency attempts wait on ``release1:cell:bhips_stage`` and ``bhips:spec:efficiency``.
    * - 2
      - serious
      - During a dead time the inductor drives SW or CFB a body-diode drop past its rail, which takes a switch over 2.2 V at ff.
@@ -29,7 +29,7 @@ Findings of the design review
      - serious
      - The inner drivers take about 20 pC a period from C_F, and open loop V_CF drifts away from VDD/2.
      - The benches' stand-in controller trims PWM_B against PWM_A from V(CFT) - V(CFB) against VREF. The sizing counts the flying-domain drain.
-     - Waits on ``bhips:spec:cf_ripple``.
+     - The sizing counts the inner gates' charge (with their drivers' overhead) as a drain on C_F, solves both duties so that the inductor returns it each period, and carries it into the ripple and the V_DS budget (``bhips/stage_model.py``). The benches wait on ``bhips:spec:cf_ripple``.
    * - 4
      - serious
      - A power bench started from ``.ic`` with ``uic`` starts C_F empty, and without ``uic`` puts 0.5 A through the inductor. A window inside the LC transient reads 76 % against 93 % settled.
@@ -44,22 +44,22 @@ Findings of the design review
      - serious
      - With no feasible point the optimiser wrote nothing, so every later step failed unmeasured.
      - The optimiser writes the best point that meets every other row, names the missed rows and exits 0.
-     - Waits on ``release1:study:optimiser``.
+     - ``tests/test_sizing.py``: on ``pa_driver.toml`` the optimiser writes ``build/stage.json`` with the efficiency row named as missed and exits 0, and it fails when no point meets the other rows. Its choice is held against a brute-force sweep on a feasible case and on ``pa_driver.toml``. ``tests/test_spec.py`` makes every bad specification fail with one line and write nothing.
    * - 7
      - major
      - The loss model left out dead-time conduction, N2's body effect, the pad's capacitance on SW and wire resistance.
      - The loss model counts every term, each compared with a schematic-level ngspice run.
-     - Waits on ``release1:study:optimiser``.
+     - ``tests/test_losses.py`` compares each term at tt with a schematic-level ngspice run, within 0.3 mW. The terms that miss are listed there with both figures.
    * - 8
      - major
      - Device data taken at 3.3 V drive and no body bias understate N2's resistance at ss by a factor of two or more.
      - Device data are taken at each corner's own supply, at the drive and body bias that each switch sees.
-     - Waits on ``release1:study:width_optimum``.
+     - ``bhips char`` writes ``data/sg13g2_devices.json`` at each corner's supply and temperature, over the gate drive, with the body at the source (N2 in its isolated p-well) and in the substrate for comparison. ``tests/test_devices.py`` re-simulates one point per corner within 2 %, the ss point at V_GS 1.385 V with the body bias as drawn.
    * - 9
      - major
      - A pad sized for least area at tt fails at ss and puts 4.4 pF on SW.
      - The pad is sized at its worst corner, least capacitance on SW first and least area second, and the stage is sized again with the pad's capacitance.
-     - Waits on ``bhips:spec:pad_voltage``, ``release1:cell:bhips_pad`` and ``release1:stretch:pad_cap``.
+     - The sizing takes the pad's capacitance on SW as a parameter of the specification until the pad is sized, and ``tests/test_sizing.py`` shows that a larger pad raises the pad term and lowers the predicted efficiency. The pad itself waits on ``bhips:spec:pad_voltage``, ``release1:cell:bhips_pad`` and ``release1:stretch:pad_cap``.
 
 Cases of the second review
 --------------------------
@@ -75,7 +75,7 @@ Cases of the second review
    * - 1
      - Switch resistance limits the inductor current in the charging state, so at 1.2 V and ss the current may never reverse and zero-voltage switching fails although a lossless ripple formula says it holds.
      - The sizing computes the current ramps with switch resistance at every corner, and holds current reversal as a joint constraint on the widths, L and f_sw before it budgets the losses.
-     - Not built yet. Listed under ``release1:study:optimiser`` and ``bhips:spec:vds_peak``.
+     - The sizing solves the inductor current with the switch resistance of every state at every corner, and L is the largest that reverses it before every rising edge by ``reversal_ma`` at both outputs. When no L does, the widths grow together. A reversal inside the margin is budgeted as a body-diode drop in the V_DS row. The power bench still waits on ``bhips:spec:vds_peak``.
    * - 2
      - When EN rises the pre-charge stops, and the inner drivers empty C_F during soft start faster than the small load current refills it, so P1 then blocks more than 2.2 V.
      - The flying domain is fed from VDD during soft start, with enough current for the inner drivers, until the load current holds V_CF.
@@ -87,4 +87,4 @@ Cases of the second review
    * - 4
      - A balance trim that moves the falling edges can drive V_CF the wrong way, because the longer PWM_A pulse raises the current in the following PWM_B pulse.
      - The falling edges stay 180 degrees apart and the rising edges move, so a wider PWM_A charges C_F. The sign is checked at both outputs and every corner, and the datasheet states it.
-     - Not built yet. Listed under ``bhips:spec:cf_ripple``.
+     - The sizing's model holds the falling edges 180 degrees apart and moves the rising edges. ``tests/test_sizing.py`` finds that a wider PWM_A charges C_F at 1.2 V but discharges it at 2.4 V (tt), because with zero-voltage switching the current in the discharging state is largely negative above D = 0.5. That test is a listed miss. The trim's sign must therefore follow the duty region, and the bench waits on ``bhips:spec:cf_ripple``.

@@ -6,6 +6,7 @@ from .rules import (
     CONTACT_SPACE,
     CUT_BELOW,
     GATE_BAR_BOTTOM,
+    GATE_CONTACT_END,
     GATE_METAL,
     IMPLANT_MARGIN,
     ISOLATION_CLEARANCE,
@@ -86,7 +87,7 @@ def draw_switch(layout, cell, plan):
     gate_left = gates[0].left
     gate_right = gates[-1].right
     canvas.box("GatPoly", gate_left, GATE_BAR_BOTTOM, gate_right, gates[0].bottom)
-    canvas.cuts("Cont", gate_left, GATE_METAL[0], gate_right, GATE_METAL[1], CONTACT_SIZE, CONTACT_SPACE)
+    canvas.cuts("Cont", gate_left + GATE_CONTACT_END, GATE_METAL[0], gate_right - GATE_CONTACT_END, GATE_METAL[1], CONTACT_SIZE, CONTACT_SPACE)
     canvas.box("Metal1", gate_left, GATE_METAL[0], gate_right, GATE_METAL[1])
 
     # pSD over the PMOS gate bar

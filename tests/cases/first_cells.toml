@@ -28,3 +28,10 @@ isolated = true
 units = 31
 unit_um = 75.0
 columns = 8
+
+[bhips_psw_inner]
+device = "sg13_hv_pmos"
+w_um = 1200.0
+l_um = 0.40
+finger_w_um = 20.0
+current_ma = 40.0

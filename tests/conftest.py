@@ -1,0 +1,45 @@
+# Shared test fixtures
+import json
+import math
+
+import pytest
+
+# Hand device data: R_on*W = k / (V_GS - V_T), gate charge c V_GS, a diode of 26 mV a decade e,
+# so every figure of the sizing can be worked by hand.
+HAND_CORNERS = {
+    "tt": {"process": "tt", "vdd_v": 3.3, "temp_c": 27, "res": "typ", "cap": "typ", "scale": 1.0, "threshold": 0.70, "cmim": 1.50},
+    "ss": {"process": "ss", "vdd_v": 3.135, "temp_c": 125, "res": "wcs", "cap": "wcs", "scale": 1.45, "threshold": 0.78, "cmim": 1.65},
+    "ff": {"process": "ff", "vdd_v": 3.465, "temp_c": -40, "res": "bcs", "cap": "bcs", "scale": 0.80, "threshold": 0.62, "cmim": 1.35},
+}
+HAND_RON = {"nmos": 3666.0, "nmos_substrate": 4400.0, "pmos": 12350.0}
+HAND_GATE = {"nmos": 1.8, "pmos": 1.5}
+CURRENTS = [1, 3, 10, 30, 100, 300]
+
+
+def hand_devices():
+    corners = {}
+    for name, corner in HAND_CORNERS.items():
+        vdd = corner["vdd_v"]
+        grid = [round(1.0 + 0.05 * index, 4) for index in range(int((vdd - 1.0) / 0.05 + 1e-9) + 1)]
+        if grid[-1] < vdd - 1e-9:
+            grid.append(vdd)
+        corners[name] = {
+            "process": corner["process"], "vdd_v": vdd, "temp_c": corner["temp_c"], "res": corner["res"], "cap": corner["cap"],
+            "vgs_v": grid,
+            "ron_ohm_um": {device: [k * corner["scale"] / (v - corner["threshold"]) for v in grid] for device, k in HAND_RON.items()},
+            "gate_charge_fc_um": {device: [c * v for v in grid] for device, c in HAND_GATE.items()},
+            "drive_ua_um": {device: [0.5e6 / (k * corner["scale"] / (v - corner["threshold"])) for v in grid] for device, k in HAND_RON.items() if device != "nmos_substrate"},
+            "drain_charge_ff_um": {"nmos": 1.0, "pmos": 1.2},
+            "current_ua_um": CURRENTS,
+            "third_quadrant_v": {"nmos": [0.55 + 0.06 * math.log10(i) for i in CURRENTS], "pmos": [0.60 + 0.06 * math.log10(i) for i in CURRENTS]},
+            "cmim_ff_um2": corner["cmim"],
+            "rppd_ohm_sq": 260.0,
+        }
+    return {"generator": "tests/conftest.py", "corners": corners}
+
+
+@pytest.fixture
+def hand_devices_path(tmp_path):
+    path = tmp_path / "hand_devices.json"
+    path.write_text(json.dumps(hand_devices(), indent=1))
+    return path

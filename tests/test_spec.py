@@ -1,0 +1,96 @@
+# Stage specification checks
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bhips import spec
+
+ROOT = Path(__file__).resolve().parents[1]
+PA_DRIVER = ROOT / "tests" / "cases" / "pa_driver.toml"
+
+
+def variant(tmp_path, old, new, count=1):
+    """A copy of pa_driver.toml with one line changed."""
+    text = PA_DRIVER.read_text()
+    assert text.count(old) >= 1, f"{old!r} is not in pa_driver.toml"
+    path = tmp_path / "variant.toml"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def test_pa_driver_reads():
+    print("pa_driver.toml against the locked limits")
+    loaded = spec.load(PA_DRIVER, ROOT)
+    rows = {row.name: row for row in loaded.rows}
+    assert rows["efficiency"].limit == 80 and rows["efficiency"].sense == "min"
+    assert rows["cf_ripple"].target == pytest.approx(280.0)
+    assert rows["vds_peak"].target == pytest.approx(2.15)
+    assert loaded.vouts == [1.2, 2.4]
+    assert loaded.load_a == pytest.approx(0.030)
+    assert [corner.name for corner in loaded.corners] == ["tt", "ss", "ff"]
+    assert loaded.frequencies_hz()[0] == pytest.approx(100e6) and loaded.frequencies_hz()[-1] == pytest.approx(1000e6)
+
+
+def test_row_just_past_each_target():
+    print("a row is met at its target and missed just past it, for both senses")
+    upper = spec.Row("cf_ripple", "power.vcf_ripple_mv", "max", 300.0, 20.0, "mV")
+    lower = spec.Row("efficiency", "power.efficiency_pct", "min", 80.0, 1.0, "%")
+    assert upper.meets(280.0) and not upper.meets(280.001)
+    assert lower.meets(81.0) and not lower.meets(80.999)
+    assert upper.meets(290.0, with_margin=False) and not upper.meets(300.001, with_margin=False)
+
+
+BAD = [
+    ("unknown key", "vdd_v = 3.3", "vdd_v = 3.3\nvdd_typo = 3.3", "unknown key supply.vdd_typo"),
+    ("unknown section", "[supply]", "[extra]\nx = 1\n\n[supply]", "unknown section"),
+    ("missing key", "current_ma = 30.0\n", "\n", "missing key load.current_ma"),
+    ("missing section", "[area]\n# driver, decoupling, divider, pre-charge and routing, until they are drawn\nother_um2 = 60000.0\n", "", "missing section \\[area\\]"),
+    ("zero current", "current_ma = 30.0", "current_ma = 0.0", "load.current_ma must be positive"),
+    ("negative current", "current_ma = 30.0", "current_ma = -30.0", "load.current_ma must be positive"),
+    ("zero frequency", "f_min_mhz = 100.0", "f_min_mhz = 0.0", "sweep.f_min_mhz must be positive"),
+    ("negative frequency", "f_step_mhz = 50.0", "f_step_mhz = -50.0", "sweep.f_step_mhz must be positive"),
+    ("text for a number", "vdd_v = 3.3", 'vdd_v = "3.3"', "supply.vdd_v must be a number"),
+    ("supply against the locked corner", "vdd_v = 3.3", "vdd_v = 3.0", "contradicts the locked 3.3 V"),
+    ("output against the locked points", "vout_v = [1.2, 2.4]", "vout_v = [1.2, 2.5]", "contradicts the locked operating points"),
+    ("load against the locked rows", "current_ma = 30.0", "current_ma = 20.0", "contradicts the 30 mA load"),
+    ("MIM budget over the kit's", "mim_budget_um2 = 174800.0", "mim_budget_um2 = 180000.0", "contradicts the kit's limit"),
+    ("negative margin", "cf_ripple = 20.0", "cf_ripple = -20.0", "margins.cf_ripple must not be negative"),
+    ("margin of no binding row", "efficiency = 0.0", "efficiency = 0.0\npad_voltage = 0.5", "not a binding row"),
+    ("row not in the limits", '"stage_area"]', '"stage_area", "noise"]', "is not in"),
+    ("row the sizing cannot predict", '"stage_area"]', '"stage_area", "pad_voltage"]', "not one the stage sizing predicts"),
+    ("missing limits file", 'file = "signoff/bhips.limits.toml"', 'file = "signoff/none.limits.toml"', "no such limits file"),
+]
+
+
+@pytest.mark.parametrize("case, old, new, message", BAD, ids=[case[0] for case in BAD])
+def test_bad_specification_fails(tmp_path, case, old, new, message):
+    print(f"bad specification: {case}")
+    with pytest.raises(spec.SpecError, match=message):
+        spec.load(variant(tmp_path, old, new), ROOT)
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    print("garbled TOML and a missing file")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[supply\nvdd_v = 3.3\n")
+    with pytest.raises(spec.SpecError, match="not valid TOML"):
+        spec.load(garbled, ROOT)
+    with pytest.raises(spec.SpecError, match="no such specification"):
+        spec.load(tmp_path / "none.toml", ROOT)
+
+
+@pytest.mark.parametrize("case, old, new", [("garbled", "[supply]", "[supply"), ("zero current", "current_ma = 30.0", "current_ma = 0.0"), ("contradicting supply", "vdd_v = 3.3", "vdd_v = 3.0")])
+def test_command_fails_with_one_line_and_writes_nothing(tmp_path, case, old, new):
+    print(f"bhips size stage on a bad specification: {case}")
+    out = tmp_path / "stage.json"
+    done = subprocess.run(
+        [sys.executable, "-m", "bhips.cli", "size", "stage", "--spec", str(variant(tmp_path, old, new)), "--out", str(out)],
+        cwd=ROOT, capture_output=True, text=True, timeout=120,
+    )
+    print(done.stderr.strip())
+    assert done.returncode != 0
+    assert re.fullmatch(r"bhips: [^\n]+\n", done.stderr)
+    assert not out.exists()

@@ -2,40 +2,63 @@
 
 bhips sizes, draws and proves the output stage of a hybrid envelope-tracking supply modulator on IHP SG13G2. The stage is a single-phase three-level buck with four hv switches and a flying capacitor C_F, after the design in the thesis "Hybrid Envelope Tracking Supply Modulator Analysis and Design for Wideband Applications". Its pad protection is sized and drawn with it. Every cell is drawn from code with klayout.db and the kit's PCells, and its schematic is written from the same sizes, never from the layout.
 
+## Stage sizing
+
+`bhips size stage` picks f_sw, C_F, the external inductor and the width of each switch from the specification `tests/cases/pa_driver.toml` and the device data `data/sg13g2_devices.json`, and writes `build/stage.json`, which the cell generators read. It solves the inductor current with the switch resistances at every corner, keeps zero-voltage switching and the V_DS budget, and counts every loss term. [doc/sizing.rst](doc/sizing.rst) describes the model, the optimiser and its checks.
+
+The chosen point, from `make stage`:
+
+| f_sw | C_F | L | P1 | P2 | N1 | N2 | Estimated stage area |
+|---|---|---|---|---|---|---|---|
+| 300 MHz | 31 units of 75 x 75 um | 4.00 nH | 2000 um | 4300 um | 630 um | 1920 um | 266,761 um2 |
+
+| Row | Limit | Worst predicted figure | Where |
+|---|---|---|---|
+| efficiency | at least 80 % | 32.8 %, missed | ff, 1.2 V |
+| cf_ripple | at most 300 mV | 261 mV | ff, 1.2 V |
+| vds_peak | at most 2.2 V | 2.113 V | ff, 1.2 V |
+| stage_area | at most 1.2 mm2 | 0.267 mm2 | |
+
+The efficiency row is predicted out of reach, and the sizing names it as missed and exits 0. The predicted efficiency at tt is 36.2 % at 1.2 V and 48.2 % at 2.4 V. Most of the loss is gate charge at 300 MHz and the keeper, which must stay on because the inductor cannot return the inner gates' charge at 2.4 V. [doc/sizing.rst](doc/sizing.rst) gives the breakdown.
+
 ## Cells
 
-The cells drawn so far are the central devices of the stage. Their sizes come from `tests/cases/first_cells.toml` until the stage sizing replaces them.
+The cells are the central devices of the stage, sized from `build/stage.json`.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| bhips_nsw | sg13_hv_nmos switch, 50 fingers of 10 um, L 0.45 um, in a closed p+ tap ring | D, G, S, VSS (ring and substrate) |
-| bhips_psw | sg13_hv_pmos switch, 60 fingers of 20 um, L 0.40 um, in its n-well inside a closed n+ tap ring | D, G, S, B (well) |
-| bhips_nsw_iso | the NMOS switch in an isolated p-well (the kit's isolbox), for N2 | D, G, S, B (p-well), ISO (isolation well) |
+| bhips_psw | P1, sg13_hv_pmos, 100 fingers of 20 um, L 0.40 um, in its n-well inside a closed n+ tap ring | D, G, S, B (well) |
+| bhips_psw_inner | P2, the same cell with 215 fingers, its well tied to CFT in the stage | D, G, S, B (well) |
+| bhips_nsw | N1, sg13_hv_nmos, 63 fingers of 10 um, L 0.45 um, in a closed p+ tap ring | D, G, S, VSS (ring and substrate) |
+| bhips_nsw_iso | N2, 192 fingers of 10 um in an isolated p-well (the kit's isolbox) | D, G, S, B (p-well), ISO (isolation well) |
 | bhips_cf | C_F, 31 cap_cmim units of 75 x 75 um (174,375 um2 of MIM) | CFT (top plates), CFB (bottom plates) |
 
-Drain and source are combed out to a bus each, and the gate is joined by a poly bar under the fingers with a Metal1 strap. The ring is labelled with its net on Metal1, and the drain and source buses are labelled on TopMetal1.
+P2 has a cell of its own because its width optimum at the flying-domain drive is about twice P1's. Drain and source are combed out to a bus each, and the gate is joined by a poly bar under the fingers with a Metal1 strap. The ring is labelled with its net on Metal1, and the drain and source buses are labelled on TopMetal1.
 
-The metal is sized for each switch's design current (`current_ma`, 40 mA for the first cells, the inductor RMS current of the architecture's budget rounded up) against the limits of the SG13G2 Process Specification (section 2.15), which `data/sg13g2_current_limits.toml` holds. An inner strip collects two fingers, so it carries 2 I / n for n fingers. Straps are stacked from Metal2 up until they carry that, with a via column along each finger, and each bus is drawn on every metal from Metal2 to TopMetal1 with via arrays between them. The plan in `build/layout` records the current each strap, bus and bus via array may carry. A finger must be at least 0.39 um wide to hold a via along it.
+The metal is sized for each switch's RMS current from `build/stage.json` (`current_ma`, rounded up to 0.1 mA) against the limits of the SG13G2 Process Specification (section 2.15), which `data/sg13g2_current_limits.toml` holds. An inner strip collects two fingers, so it carries 2 I / n for n fingers. Straps are stacked from Metal2 up until they carry that, with a via column along each finger, and each bus is drawn on every metal from Metal2 to TopMetal1 with via arrays between them. The plan in `build/layout` records the current each strap, bus and bus via array may carry.
 
-| Cell | Strip current | Strap metals | Strap limit | Bus height | Bus limit | Bus via limit |
-|---|---|---|---|---|---|---|
-| bhips_nsw, bhips_nsw_iso | 1.60 mA | Metal2, Metal3 | 2.32 mA | 2.0 um | 46.0 mA | 68.6 mA |
-| bhips_psw | 1.33 mA | Metal2, Metal3 | 2.12 mA | 2.0 um | 46.0 mA | 77.0 mA |
+| Cell | Design current | Strip current | Strap metals | Strap limit | Bus height | Bus limit | Bus via limit |
+|---|---|---|---|---|---|---|---|
+| bhips_psw | 50.6 mA | 1.01 mA | Metal2 | 1.06 mA | 2.2 um | 50.6 mA | 257.6 mA |
+| bhips_psw_inner | 53.4 mA | 0.50 mA | Metal2 | 1.06 mA | 2.4 um | 55.2 mA | 557.2 mA |
+| bhips_nsw | 37.0 mA | 1.17 mA | Metal2, Metal3 | 2.32 mA | 2.0 um | 46.0 mA | 86.8 mA |
+| bhips_nsw_iso | 38.0 mA | 0.40 mA | Metal2 | 1.16 mA | 2.0 um | 46.0 mA | 264.6 mA |
 
-These figures come from `bhips layout` on `tests/cases/first_cells.toml`. The bus figures assume that the whole current leaves at one end of the bus.
+These figures come from `bhips layout` on `build/stage.json`. The bus figures assume that the whole current leaves at one end of the bus.
 
 ## Measured
 
-`make measure` simulates each cell in ngspice at every corner of the specification, once from its schematic and once from the netlist that `signoff extract` writes (Magic's extraction with wire resistance and capacitance). A switch is driven at the corner's supply with 50 mV across it, and C_F is measured at 1 MHz with its top plate at half the supply. The figures below come from `make extract` and `make measure` on the cells of `tests/cases/first_cells.toml`.
+`make measure` simulates each cell in ngspice at every corner of the specification, once from its schematic and once from the netlist that `signoff extract` writes (Magic's extraction with wire resistance and capacitance). A switch is driven at the corner's supply with 50 mV across it, and C_F is measured at 1 MHz with its top plate at half the supply. The figures below come from `make extract` and `make measure` on the cells of `build/stage.json`.
 
 | Cell | Figure | tt schematic | tt extracted | ss extracted | ff extracted |
 |---|---|---|---|---|---|
-| bhips_nsw | R_on | 2.81 Ohm | 3.34 Ohm | 4.74 Ohm | 2.57 Ohm |
-| bhips_nsw_iso | R_on | 2.81 Ohm | 3.34 Ohm | 4.74 Ohm | 2.57 Ohm |
-| bhips_psw | R_on | 4.00 Ohm | 4.47 Ohm | 6.84 Ohm | 3.22 Ohm |
+| bhips_psw | R_on | 2.40 Ohm | 2.84 Ohm | 4.26 Ohm | 2.08 Ohm |
+| bhips_psw_inner | R_on | 1.12 Ohm | 1.57 Ohm | 2.23 Ohm | 1.22 Ohm |
+| bhips_nsw | R_on | 2.23 Ohm | 2.72 Ohm | 3.84 Ohm | 2.11 Ohm |
+| bhips_nsw_iso | R_on | 0.73 Ohm | 1.27 Ohm | 1.64 Ohm | 1.07 Ohm |
 | bhips_cf | C | 261.9 pF | 262.4 pF | 288.6 pF | 236.2 pF |
 
-The schematic figures at tt agree with the device data of the architecture (1.41 and 4.75 kOhm um) within 1 %, and C_F with 31 x 75 x 75 um2 at 1.5 fF/um2 (261.6 pF). The extraction adds about 0.5 Ohm to each switch, which the stage sizing must count as wire resistance. C_F is smallest at ff, whose capacitor corner (bcs) is the low one.
+The schematic figures at tt agree with the device data (1405 and 4795 Ohm um over W) within 1 %, and C_F with 31 x 75 x 75 um2 at 1.5 fF/um2 (261.6 pF). These R_on figures are at the full supply on every gate, so the inner switches read lower here than at their flying-domain drive. The extraction adds 0.44 to 0.54 Ohm to every switch, 18 to 74 % of its channel resistance, while the sizing assumes the router's budget of 10 %. C_F is smallest at ff, whose capacitor corner (bcs) is the low one.
 
 ## Use
 
@@ -43,13 +66,18 @@ You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspic
 
 | Command | What it does |
 |---|---|
-| `make` | Installs what is missing into `.venv`, writes the cell plans and schematics, and draws every cell into `build/gds` |
+| `make` | Installs what is missing into `.venv`, sizes the stage into `build/stage.json`, writes the cell plans and schematics, and draws every cell into `build/gds` |
 | `make test` | Runs the unit tests, `make check-layout` and the whole sign-off, and prints the open items of `signoff/pending` |
 
-The other targets are `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure` and `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net. The check's limits are in `python -m bhips.checks.guard_ring --help`.
+The other targets are `make stage` (the sizing alone), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
 
 ## Known gaps
 
+- The sizing's model takes every edge as instant. A transient of the stage at the chosen widths shows the kit's gate resistance delaying the edges by tens of ps, so the weak rising edge reverses 16 to 21 mA deeper than predicted and the model's duties deliver two thirds of the load at 2.4 V. The model also misses three of its loss comparisons (conduction at high current, the diode term and a hard edge) and the sign of the balance trim above D = 0.5. [doc/sizing.rst](doc/sizing.rst) lists every miss.
+- The keeper returns the inner gates' charge all the time, not only during soft start, and costs 12 to 15 mW. The pre-charge cell that holds it is not drawn yet.
+- The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
+- The brute-force check of the optimiser sweeps the widths only at 0.8 and 1.25 times the chosen ones, and the frequency only at the chosen one and its neighbours.
+- The switch straps are sized for current, not for resistance, so the extracted wiring is over the sizing's 10 % budget.
 - The junctions of bhips_nsw_iso, between its p-well (B) and the isolation well (ISO) and between ISO and the substrate, are in neither its schematic nor its extracted netlist, because Magic's extraction of the kit has no device for them. A simulation of N2 leaves out their capacitance and any forward conduction.
 - The guard-ring check reads a ring's net only from a label on the ring's own Metal1.
 - No check yet holds the drawn straps and via arrays to their current. The plan's figures are computed from the same rules that the generator draws with.
