@@ -9,7 +9,7 @@ from bhips import area, cells, spec as specification
 from bhips.layout import rules
 from bhips.devices import DeviceData
 from bhips.errors import BhipsError
-from bhips.stage_model import KIND, LOSS_TERMS, SWITCHES, Design, ModelError, SaturationError, operate
+from bhips.stage_model import KIND, LOSS_TERMS, SWITCHES, Design, ModelError, SaturationError, operate, swing_time
 
 # the thesis's own example (Section 3.2.1)
 THESIS_SUPPLY_V = 2.4
@@ -482,6 +482,7 @@ def stage_record(spec, devices_path, point, missed, command):
             "vds_peak_v": round(operation.vds_peak_v, 4),
             "reversal_ok": operation.reversal_ok,
             "efficiency_pct": round(100 * operation.efficiency, 3),
+            "edges": [edge_entry(edge) for edge in operation.edges],
             "losses_mw": {term: round(operation.losses_w[term] * 1e3, 4) for term in LOSS_TERMS},
         }
     rows = []
@@ -540,6 +541,29 @@ def stage_record(spec, devices_path, point, missed, command):
     }
 
 
+def edge_entry(edge):
+    swing = swing_time(edge)
+    return {
+        "edge": f"{edge.signal} {'rising' if edge.rising else 'falling'}",
+        "incoming": edge.incoming,
+        "current_ma": round(edge.current * 1e3, 3),
+        "node_pf": round(sum(edge.capacitance.values()) * 1e12, 3),
+        "swing_ps": None if swing is None else round(swing * 1e12, 1),
+    }
+
+
+def slowest_swing(point):
+    """Longest node swing of the point, with its case and edge; a wrong-signed edge counts as endless."""
+    slowest = None
+    for operation in point.operations:
+        for edge in operation.edges:
+            swing = swing_time(edge)
+            length = math.inf if swing is None else swing
+            if slowest is None or length > slowest[0]:
+                slowest = (length, operation.corner, operation.vout, edge)
+    return slowest
+
+
 def print_table(spec, point, missed, out=sys.stdout):
     design = point.design
     print(f"\nchosen point: f_sw {design.frequency_hz / 1e6:.1f} MHz, C_F {design.units} units of "
@@ -563,6 +587,11 @@ def print_table(spec, point, missed, out=sys.stdout):
         print(f"{term:<14}" + "".join(f"{by_case[case].losses_w[term] * 1e3:>12.3f}" for case in cases), file=out)
     print(f"{'total':<14}" + "".join(f"{by_case[case].loss_w * 1e3:>12.3f}" for case in cases), file=out)
     print(f"{'output':<14}" + "".join(f"{by_case[case].output_w * 1e3:>12.3f}" for case in cases), file=out)
+    length, corner, vout, edge = slowest_swing(point)
+    dead = spec["drive"]["transition_ps"]
+    verdict = "within" if length * 1e12 <= dead else "over"
+    print(f"\nslowest node swing: {length * 1e12:.0f} ps at the {edge.signal} {'rising' if edge.rising else 'falling'} edge, "
+          f"{corner} {vout:g} V, {verdict} the {dead:g} ps dead time; the model takes every edge as instant", file=out)
     if missed:
         for name in missed:
             row = next(row for row in spec.rows if row.name == name)

@@ -316,6 +316,14 @@ def state_edges(stage, intervals, segments):
     return edges
 
 
+def swing_time(edge):
+    """Time the edge's current takes to swing its node, taken as constant; None when it pushes the wrong way."""
+    toward = -edge.current if edge.rising else edge.current
+    if toward <= 0:
+        return None
+    return sum(edge.capacitance.values()) * edge.step_v / toward
+
+
 def flying_voltage_trace(stage, segments, edges):
     """Swing of V_CF over one period about its start, as (lowest, highest)."""
     value = 0.0

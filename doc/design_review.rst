@@ -24,7 +24,7 @@ Findings of the design review
      - serious
      - During a dead time the inductor drives SW or CFB a body-diode drop past its rail, which takes a switch over 2.2 V at ff.
      - Zero-voltage switching, turn-on from each switch's own V_DS, a V_DS budget per edge in the sizing, and N2 in an isolated p-well tied to CFB.
-     - bhips_nsw_iso is drawn in the kit's isolbox and passes ``signoff run`` lvs with its body B as a net of its own. The driver bench and the power bench wait on ``release1:cell:bhips_driver`` and ``bhips:spec:vds_peak``.
+     - bhips_nsw_iso is drawn in the kit's isolbox and passes ``signoff run`` lvs with its body B as a net of its own. The sizing holds the V_DS budget per edge at every corner and records each edge's current and node swing time in ``build/stage.json``. At ss and 1.2 V the reversed current of the chosen point swings the rising edges in 1.3 to 1.5 ns, far over the dead time (``doc/sizing.rst``). The driver bench and the power bench wait on ``release1:cell:bhips_driver`` and ``bhips:spec:vds_peak``.
    * - 3
      - serious
      - The inner drivers take about 20 pC a period from C_F, and open loop V_CF drifts away from VDD/2.

@@ -224,6 +224,11 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
 
 The efficiency row is out of reach by far more than the architecture's estimate of 66 % at 1.2 V. Three things set the point. The 2.2 V V_DS row leaves about 240 mV of ripple at ff after the bounce, excursion and offset allowances, and 262 pF of MIM then needs about 300 MHz. Zero-voltage switching needs a current swing of more than twice the load current at every corner from one L, so the peak current is about 120 mA, and the inner PMOS must be 4300 um wide to carry it in its linear region at a V_CF drive. The inner gates' charge comes out of C_F, and at these widths the inductor cannot return it at 2.4 V, so the keeper stays on and costs about 12 to 15 mW. The efficiency row stays on the list of open items with this prediction until the power bench measures it.
 
+Node swings
+-----------
+
+The model takes every edge as instant. ``build/stage.json`` therefore records, for every edge of every case, the current at the edge, the capacitance of the nodes that move and the time that current takes to swing them (C dV / I, with the current held), and ``bhips size stage`` prints the slowest. At the chosen point most swings take 60 to 290 ps, against a dead time of 250 ps. At ss and 1.2 V the two rising edges see only the reversal margin (-5.1 and -6.0 mA) against 4.2 and 5.6 pF, so their swings would take 1.3 and 1.5 ns. Those nodes are not swung by the inductor in any dead time, and the model counts them as partly hard edges (about 2.4 mW at that case). The margin of 5 mA keeps the current's sign, not the swing, and the driver must be designed for these edges.
+
 Checks
 ------
 
@@ -254,6 +259,9 @@ Checks
    * - Inductor current and V_CF swing
      - ``tests/test_stage_waveform.py``
      - a schematic-level transient of the four switches at the chosen widths, ideal gate sources with the model's duties and 100 ps dead time, at tt and both outputs; 14 of 19 figures agree within their tolerances (10 % on currents, 15 % on the swing), five are listed misses (below)
+   * - Swing time
+     - ``tests/test_sizing.py``
+     - by hand at one edge, and the slowest of unequal swings picked in both orders
    * - Keeper term
      - ``tests/test_sizing.py``
      - by hand from the inner gates' charge, f_sw and VDD - V_CF, because the keeper circuit is not drawn yet

@@ -364,3 +364,26 @@ def test_stage_reads_the_pad_capacitance(devices, tmp_path):
     assert small.losses_w["pad"] > 0
     assert large.losses_w["pad"] > 2 * small.losses_w["pad"]
     assert large.efficiency < small.efficiency
+
+
+def fake_edge(current, rising=True, capacitance=4e-12, step=1.65):
+    from bhips.stage_model import Edge
+    return Edge(0.0, "B", rising, "P2" if rising else "N2", "N2" if rising else "P2", current, {"pad": capacitance}, step)
+
+
+def test_swing_time_by_hand():
+    from bhips.stage_model import swing_time
+    print("4 pF over 1.65 V at 30 mA takes 220 ps; a current of the wrong sign never swings the node")
+    assert swing_time(fake_edge(-0.030)) == pytest.approx(4e-12 * 1.65 / 0.030)
+    assert swing_time(fake_edge(0.030, rising=False)) == pytest.approx(220e-12)
+    assert swing_time(fake_edge(0.010)) is None
+
+
+def test_slowest_swing_both_orders():
+    print("the slowest swing of two cases, in both orders, and a wrong-signed edge above both")
+    fast = SimpleNamespace(corner="tt", vout=1.2, edges=[fake_edge(-0.060)])
+    slow = SimpleNamespace(corner="ss", vout=1.2, edges=[fake_edge(-0.010)])
+    wrong = SimpleNamespace(corner="ff", vout=2.4, edges=[fake_edge(0.005)])
+    assert sizing.slowest_swing(SimpleNamespace(operations=[fast, slow]))[1] == "ss"
+    assert sizing.slowest_swing(SimpleNamespace(operations=[slow, fast]))[1] == "ss"
+    assert sizing.slowest_swing(SimpleNamespace(operations=[fast, wrong, slow]))[1] == "ff"

@@ -4,7 +4,7 @@ bhips sizes, draws and proves the output stage of a hybrid envelope-tracking sup
 
 ## Stage sizing
 
-`bhips size stage` picks f_sw, C_F, the external inductor and the width of each switch from the specification `tests/cases/pa_driver.toml` and the device data `data/sg13g2_devices.json`, and writes `build/stage.json`, which the cell generators read. It solves the inductor current with the switch resistances at every corner, keeps zero-voltage switching and the V_DS budget, and counts every loss term. [doc/sizing.rst](doc/sizing.rst) describes the model, the optimiser and its checks.
+`bhips size stage` picks f_sw, C_F, the external inductor and the width of each switch from the specification `tests/cases/pa_driver.toml` and the device data `data/sg13g2_devices.json`, and writes `build/stage.json`, which the cell generators read. It solves the inductor current with the switch resistances at every corner, keeps the current reversed before every rising edge and the V_DS budget, and counts every loss term. [doc/sizing.rst](doc/sizing.rst) describes the model, the optimiser and its checks.
 
 The chosen point, from `make stage`:
 
@@ -73,7 +73,7 @@ The other targets are `make stage` (the sizing alone), `make views` (plans in `b
 
 ## Known gaps
 
-- The sizing's model takes every edge as instant. A transient of the stage at the chosen widths shows the kit's gate resistance delaying the edges by tens of ps, so the weak rising edge reverses 16 to 21 mA deeper than predicted and the model's duties deliver two thirds of the load at 2.4 V. The model also misses three of its loss comparisons (conduction at high current, the diode term and a hard edge) and the sign of the balance trim above D = 0.5. [doc/sizing.rst](doc/sizing.rst) lists every miss.
+- The sizing's model takes every edge as instant. A transient of the stage at the chosen widths shows the kit's gate resistance delaying the edges by tens of ps, so the weak rising edge reverses 16 to 21 mA deeper than predicted and the model's duties deliver two thirds of the load at 2.4 V. At ss and 1.2 V the chosen point reverses the current by only the 5 mA margin, which would take 1.3 to 1.5 ns to swing the rising edges, far over the 250 ps dead time. The model also misses three of its loss comparisons (conduction at high current, the diode term and a hard edge) and the sign of the balance trim above D = 0.5. [doc/sizing.rst](doc/sizing.rst) lists every miss.
 - The keeper returns the inner gates' charge all the time, not only during soft start, and costs 12 to 15 mW. The pre-charge cell that holds it is not drawn yet.
 - The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
 - The brute-force check of the optimiser sweeps the widths only at 0.8 and 1.25 times the chosen ones, and the frequency only at the chosen one and its neighbours.
