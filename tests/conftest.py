@@ -1,8 +1,16 @@
 # Shared test fixtures
 import json
 import math
+from pathlib import Path
 
 import pytest
+
+from bhips import spec as specification
+from bhips.devices import DeviceData
+
+ROOT = Path(__file__).resolve().parents[1]
+PA_DRIVER = ROOT / "tests" / "cases" / "pa_driver.toml"
+DEVICE_DATA = ROOT / "data" / "sg13g2_devices.json"
 
 # Hand device data: R_on*W = k / (V_GS - V_T), gate charge c V_GS, a diode of 26 mV a decade e,
 # so every figure of the sizing can be worked by hand.
@@ -43,3 +51,15 @@ def hand_devices_path(tmp_path):
     path = tmp_path / "hand_devices.json"
     path.write_text(json.dumps(hand_devices(), indent=1))
     return path
+
+
+@pytest.fixture(scope="session")
+def spec():
+    return specification.load(PA_DRIVER, root=ROOT)
+
+
+@pytest.fixture(scope="session")
+def devices():
+    if not DEVICE_DATA.is_file():
+        pytest.fail(f"{DEVICE_DATA} is missing; run make devices")
+    return DeviceData(DEVICE_DATA)

@@ -1,20 +1,12 @@
 # Loss terms against ngspice
 import math
-import os
-import shutil
 import time
-from pathlib import Path
 
-import jinja2
 import pytest
 
-from bhips import measure, spec as specification, stage_model
-from bhips.devices import DeviceData
+from bhips import measure, stage_model
+from decks import render, require_kit
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-SPEC = CASES / "pa_driver.toml"
-DATA = ROOT / "data" / "sg13g2_devices.json"
 
 CORNER = "tt"
 TOLERANCE_W = 0.3e-3
@@ -47,21 +39,7 @@ def listed_miss(reason):
 # kit, specification and the two points
 @pytest.fixture(scope="module", autouse=True)
 def toolchain():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root or not Path(root, "ihp-sg13g2", "libs.tech", "ngspice", "models").is_dir():
-        pytest.fail("PDK_ROOT does not hold ihp-sg13g2")
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specification.load(SPEC, root=ROOT)
-
-
-@pytest.fixture(scope="module")
-def devices():
-    return DeviceData(DATA)
+    require_kit()
 
 
 def design(inductance):
@@ -88,12 +66,6 @@ def hard(spec, devices):
 
 
 # decks
-def render(name, **values):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    return environment.get_template(name).render(models=models, **values)
-
-
 def simulate(name, folder, **values):
     started = time.monotonic()
     output = measure.run_deck(render(name, **values), folder)

@@ -12,7 +12,6 @@ import pytest
 from scipy.optimize import minimize_scalar
 
 from bhips import sizing, spec
-from bhips.devices import DeviceData
 from bhips.stage_model import SWITCHES, Design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -143,11 +142,6 @@ def test_no_point_meets_the_other_rows():
 
 
 # optimiser on the feasible case and on pa_driver.toml
-
-@pytest.fixture(scope="module")
-def devices():
-    return DeviceData(DEVICES)
-
 
 @pytest.fixture(scope="module")
 def feasible(devices):

@@ -1,21 +1,15 @@
 # Stage waveform against ngspice
 import json
 import math
-import os
-import shutil
 import time
 from pathlib import Path
 
-import jinja2
 import pytest
 
-from bhips import measure, spec as specification, stage_model
-from bhips.devices import DeviceData
+from bhips import measure, stage_model
+from decks import render, require_kit
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-SPEC = CASES / "pa_driver.toml"
-DATA = ROOT / "data" / "sg13g2_devices.json"
 STAGE = ROOT / "build" / "stage.json"
 
 CORNER = "tt"
@@ -89,11 +83,7 @@ def cases(figure):
 # kit, specification and the chosen design
 @pytest.fixture(scope="module", autouse=True)
 def toolchain():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root or not Path(root, "ihp-sg13g2", "libs.tech", "ngspice", "models").is_dir():
-        pytest.fail("PDK_ROOT does not hold ihp-sg13g2")
+    require_kit()
 
 
 @pytest.fixture(scope="module")
@@ -101,16 +91,6 @@ def chosen():
     if not STAGE.is_file():
         pytest.fail(f"{STAGE.relative_to(ROOT)} is missing; run make stage")
     return json.loads(STAGE.read_text())
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specification.load(SPEC, root=ROOT)
-
-
-@pytest.fixture(scope="module")
-def devices():
-    return DeviceData(DATA)
 
 
 @pytest.fixture(scope="module")
@@ -172,12 +152,6 @@ def edge_name(edge):
 
 
 # decks
-def render(name, **values):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    return environment.get_template(name).render(models=models, **values)
-
-
 def simulate(deck, folder, label):
     started = time.monotonic()
     print(f"ngspice {label} in {folder}")
