@@ -5,7 +5,7 @@ SPEC ?= tests/cases/pa_driver.toml
 DEVICES ?= data/sg13g2_devices.json
 SIZES ?= $(BUILD)/stage.json
 BUILD ?= build
-CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf
+CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf bhips_driver
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all install devices stage views gds extract measure check-layout test signoff
@@ -53,6 +53,11 @@ check-layout:
 	$(PYTHON) -m bhips.checks.guard_ring --pmos-well B $(BUILD)/gds/bhips_psw.gds
 	$(PYTHON) -m bhips.checks.guard_ring --pmos-well B $(BUILD)/gds/bhips_psw_inner.gds
 	$(PYTHON) -m bhips.checks.guard_ring --nmos-body B $(BUILD)/gds/bhips_nsw_iso.gds
+
+# driver bench at every corner and output, on the schematic cells
+.PHONY: driver-bench
+driver-bench: | install
+	$(PYTHON) -m bhips.cli bench driver --stage $(SIZES) --corner all --view schematic --jobs 2
 
 signoff:
 	@status=0; signoff run signoff/bhips.toml || status=$$?; \

@@ -8,6 +8,9 @@ from bhips.errors import BhipsError
 
 def layout_command(arguments):
     cells.write_views(arguments.sizes, arguments.build)
+    if arguments.sizes.endswith(".json"):
+        from bhips import driver
+        driver.write_views(arguments.sizes, arguments.build)
     return 0
 
 
@@ -27,6 +30,11 @@ def char_command(arguments):
 def size_command(arguments):
     from bhips import sizing
     return sizing.run(arguments)
+
+
+def bench_command(arguments):
+    from bhips import driver_bench
+    return driver_bench.run(arguments)
 
 
 def main(argv=None):
@@ -61,6 +69,21 @@ def main(argv=None):
     measuring.add_argument("--build", default="build", help="build folder")
     measuring.add_argument("--corner", default="tt", help="corner of the specification")
     measuring.set_defaults(run=measure_command)
+
+    # benches
+    benching = commands.add_parser("bench", help="run a design bench in ngspice")
+    benching.add_argument("block", choices=["driver"], help="bench to run")
+    benching.add_argument("--stage", default="build/stage.json", help="sizes and operating edges")
+    benching.add_argument("--spec", default="tests/cases/pa_driver.toml", help="specification file")
+    benching.add_argument("--corner", default="tt", help="corner of the specification, or all")
+    benching.add_argument("--vout", type=float, help="output voltage; every output of the specification when left out")
+    benching.add_argument("--driver", help="driver netlist; build/extracted or build/spice bhips_driver.spice when left out")
+    benching.add_argument("--build", default="build", help="build folder")
+    benching.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side, one thread each")
+    benching.add_argument("--sweep", action="store_true", help="sweep the detector scale at every corner at 1.2 V")
+    benching.add_argument("--view", choices=["extracted", "schematic"], default="extracted", help="cell netlists, extracted where signoff has extracted them, or the schematics")
+    benching.add_argument("--decoupling-nf", type=float, help="on-chip decoupling from VDD to VSS, a bench element; the specification's board value when left out")
+    benching.set_defaults(run=bench_command)
 
     arguments = parser.parse_args(argv)
     try:

@@ -101,6 +101,9 @@ def measure_cells(build="build", corner_name="tt"):
     for plan_path in sorted(Path(build, "layout").glob("*.json")):
         plan = json.loads(plan_path.read_text())
         cell = plan["cell"]
+        if plan["kind"] not in ("switch", "capacitor"):
+            print(f"measure: {cell} is measured by its own bench, not here")
+            continue
         for view, netlist in (("schematic", Path(build, "spice", f"{cell}.spice")), ("extracted", Path(build, "extracted", f"{cell}.spice"))):
             folder = Path(build, "measure", f"{cell}-{view}-{corner_name}")
             print(f"measure: {cell} {view} at {corner_name}")

@@ -236,7 +236,8 @@ def optimum_widths(spec, devices, design, operation):
         gate_v = vdd if name in ("P1", "N1") else vdd / 2
         drive_v = vdd if name in ("P1", "N1") else operation.vcf_low_v
         resistance = devices.ron_ohm_um(corner, kind, drive_v) * wiring
-        energy = devices.gate_charge_fc_um(corner, kind, gate_v) * 1e-15 * gate_v * (1 + drive["overhead_fraction"])
+        overhead = drive["overhead_fraction"] if name in ("P1", "N1") else drive["flying_overhead_fraction"]
+        energy = devices.gate_charge_fc_um(corner, kind, gate_v) * 1e-15 * gate_v * (1 + overhead)
         widths[name], _ = width_optimum(operation.switch_rms_a[name], resistance, design.frequency_hz, energy)
     return widths
 
@@ -545,7 +546,9 @@ def edge_entry(edge):
     swing = swing_time(edge)
     return {
         "edge": f"{edge.signal} {'rising' if edge.rising else 'falling'}",
+        "time_ps": round(edge.time * 1e12, 1),
         "incoming": edge.incoming,
+        "outgoing": edge.outgoing,
         "current_ma": round(edge.current * 1e3, 3),
         "node_pf": round(sum(edge.capacitance.values()) * 1e12, 3),
         "swing_ps": None if swing is None else round(swing * 1e12, 1),

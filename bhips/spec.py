@@ -32,6 +32,7 @@ SCHEMA = {
     "switches": {"nmos_finger_um": POSITIVE, "pmos_finger_um": POSITIVE, "wiring_fraction": FRACTION},
     "drive": {
         "overhead_fraction": NONNEGATIVE,
+        "flying_overhead_fraction": NONNEGATIVE,
         "fixed_energy_pj": NONNEGATIVE,
         "static_uw": NONNEGATIVE,
         "detector_delay_ps": POSITIVE,
@@ -40,8 +41,9 @@ SCHEMA = {
         "excursion_mv": NONNEGATIVE,
         "bounce_mv": NONNEGATIVE,
         "flying_supply": str,
+        "shoot_through_pc": POSITIVE,
     },
-    "board": {"bond_wire_ohm": NONNEGATIVE, "pad_capacitance_pf": NONNEGATIVE, "divider_ua": NONNEGATIVE},
+    "board": {"bond_wire_ohm": NONNEGATIVE, "pad_capacitance_pf": NONNEGATIVE, "divider_ua": NONNEGATIVE, "decoupling_nf": NONNEGATIVE},
     "parasitics": {"well_ff_per_um2": NONNEGATIVE},
     "area": {"other_um2": NONNEGATIVE},
     "sweep": {"f_min_mhz": POSITIVE, "f_max_mhz": POSITIVE, "f_step_mhz": POSITIVE},

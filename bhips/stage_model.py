@@ -159,7 +159,7 @@ class Stage:
         rail_charge = sum(devices.gate_charge_fc_um(corner, KIND[name], self.rail_drive) * 1e-15 * widths[name] for name in ("P1", "N1"))
         self.rail_gate_j = rail_charge * self.rail_drive
         self.flying_gate_c = sum(devices.gate_charge_fc_um(corner, KIND[name], self.vcf) * 1e-15 * widths[name] for name in ("P2", "N2"))
-        self.flying_charge_c = self.flying_gate_c * (1 + drive["overhead_fraction"])
+        self.flying_charge_c = self.flying_gate_c * (1 + drive["flying_overhead_fraction"])
         self.keeper = drive["flying_supply"] == "keeper"
         self.wiring = wiring
 
@@ -462,7 +462,7 @@ def operate(spec, devices, design, corner, vout):
     losses["gate"] = stage.rail_gate_j * frequency
     losses["flying"] = flying_gate_j * frequency
     losses["driver"] = (
-        drive["overhead_fraction"] * (stage.rail_gate_j + flying_gate_j) * frequency
+        (drive["overhead_fraction"] * stage.rail_gate_j + drive["flying_overhead_fraction"] * flying_gate_j) * frequency
         + drive["fixed_energy_pj"] * 1e-12 * frequency
         + drive["static_uw"] * 1e-6
     )

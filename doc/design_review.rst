@@ -24,12 +24,12 @@ Findings of the design review
      - serious
      - During a dead time the inductor drives SW or CFB a body-diode drop past its rail, which takes a switch over 2.2 V at ff.
      - Zero-voltage switching, turn-on from each switch's own V_DS, a V_DS budget per edge in the sizing, and N2 in an isolated p-well tied to CFB.
-     - bhips_nsw_iso is drawn in the kit's isolbox and passes ``signoff run`` lvs with its body B as a net of its own. The sizing holds the V_DS budget per edge at every corner and records each edge's current and node swing time in ``build/stage.json``. At ss and 1.2 V the reversed current of the chosen point swings the rising edges in 1.3 to 1.5 ns, far over the dead time (``doc/sizing.rst``). The driver bench and the power bench wait on ``release1:cell:bhips_driver`` and ``bhips:spec:vds_peak``.
+     - bhips_nsw_iso is drawn in the kit's isolbox and passes ``signoff run`` lvs with its body B as a net of its own. The sizing holds the V_DS budget per edge at every corner and records each edge's current and node swing time in ``build/stage.json``. bhips_driver turns each switch on through a V_DS sense device stacked with its turn-on device and passes ``signoff run`` drc, lvs and pex. The driver bench (``tests/test_driver_runs.py``, ``doc/driver.rst``) measures the peak V_DS of each switch at every corner with a step of at most 5 ps. It misses 2.2 V or a turn-on at every corner: 2.442 V at tt and 1.2 V, 3.596 V at tt and 2.4 V, and the flying logic at V_CF is too slow for the B edges at 450 MHz. Those runs are listed misses, and the power bench waits on ``bhips:spec:vds_peak``.
    * - 3
      - serious
      - The inner drivers take about 20 pC a period from C_F, and open loop V_CF drifts away from VDD/2.
      - The benches' stand-in controller trims PWM_B against PWM_A from V(CFT) - V(CFB) against VREF. The sizing counts the flying-domain drain.
-     - The sizing counts the inner gates' charge (with their drivers' overhead) as a drain on C_F, solves both duties so that the inductor returns it each period, and carries it into the ripple and the V_DS budget (``bhips/stage_model.py``). The benches wait on ``bhips:spec:cf_ripple``.
+     - The sizing counts the inner gates' charge (with their drivers' overhead) as a drain on C_F, solves both duties so that the inductor returns it each period, and carries it into the ripple and the V_DS budget (``bhips/stage_model.py``). The driver bench measured the flying drivers at 1.62 times their switches' gate energy again, about 40 pC a period, which steps V_CF by about 150 mV at each B edge and moved the chosen point to 450 MHz. The benches wait on ``bhips:spec:cf_ripple``.
    * - 4
      - serious
      - A power bench started from ``.ic`` with ``uic`` starts C_F empty, and without ``uic`` puts 0.5 A through the inductor. A window inside the LC transient reads 76 % against 93 % settled.
@@ -83,7 +83,7 @@ Cases of the second review
    * - 3
      - An edge that the inductor does not drive (start-up with no current, or V_OUT near VDD/2 with positive current) never trips the V_DS detector, or lets a body diode conduct through a dead time that no V_DS row covers.
      - The driver has a maximum dead time that forces turn-on, the V_DS budget includes edges with positive current, and power.vds_peak_v is measured from EN rising to the end of the run.
-     - Not built yet. Listed under ``release1:cell:bhips_driver`` and ``bhips:spec:vds_peak``.
+     - bhips_driver has a bypass beside each V_DS sense device, which turns the switch on once its command has reached the last stage and its partner's gate has been seen off, after two inverters in the rail domain. On the driver bench at ss and 1.2 V, where the rising edges reverse only 5 to 6 mA, the bypass comes too late and P1 and P2 are not turned on in their windows (a listed miss in ``tests/test_driver_runs.py``). power.vds_peak_v waits on ``bhips:spec:vds_peak``.
    * - 4
      - A balance trim that moves the falling edges can drive V_CF the wrong way, because the longer PWM_A pulse raises the current in the following PWM_B pulse.
      - The falling edges stay 180 degrees apart and the rising edges move, so a wider PWM_A charges C_F. The sign is checked at both outputs and every corner, and the datasheet states it.

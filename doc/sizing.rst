@@ -72,9 +72,9 @@ The specification names the file of limits and the rows that bind the stage. It 
    * - ``switches``
      - finger widths and the wiring budget as a fraction of channel resistance
    * - ``drive``
-     - driver overhead, fixed driver energy and bias, detector delay, longest dead time, least reversed current, node excursion and supply bounce allowed in the V_DS budget, and whether the keeper or the inductor returns the flying-domain charge
+     - the rail and flying drivers' overhead as measured on the driver bench, fixed driver energy and bias, detector delay, longest dead time, least reversed current, node excursion and supply bounce allowed in the V_DS budget, whether the keeper or the inductor returns the flying-domain charge, and the shoot-through charge that the driver bench allows at one edge
    * - ``board``, ``parasitics``, ``area``
-     - bond wires, the SW pad's capacitance until the pad is sized, divider current, well capacitance, area of the blocks not drawn yet
+     - bond wires, the SW pad's capacitance until the pad is sized, divider current, the on-chip decoupling that the driver bench places, well capacitance, area of the driver as drawn and of the blocks not drawn yet
    * - ``sweep``
      - the switching frequencies tried
 
@@ -112,10 +112,10 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
      - C_F
      - L
      - Estimated stage area
-   * - 300 MHz
+   * - 450 MHz
      - 31 units of 75 x 75 um, 262 pF at tt
-     - 4.00 nH
-     - 266,761 um2
+     - 2.12 nH
+     - 415,616 um2
 
 .. list-table:: Switches
    :header-rows: 1
@@ -128,28 +128,28 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
      - Channel resistance, worst corner
    * - P1
      - bhips_psw
-     - 2000 um, 100 fingers of 20 um
+     - 1440 um, 72 fingers of 20 um
      - rail, 0 to VDD
-     - 50.6 / 120 mA
-     - 3.81 Ohm
+     - 59.4 / 142 mA
+     - 5.30 Ohm
    * - P2
      - bhips_psw_inner
-     - 4300 um, 215 fingers of 20 um
+     - 3920 um, 196 fingers of 20 um
      - flying, V_CF
-     - 53.3 / 120 mA
-     - 3.45 Ohm
+     - 62.2 / 142 mA
+     - 3.72 Ohm
    * - N1
      - bhips_nsw
-     - 630 um, 63 fingers of 10 um
+     - 500 um, 50 fingers of 10 um
      - rail, 0 to VDD
-     - 36.9 / 120 mA
-     - 3.35 Ohm
+     - 40.9 / 142 mA
+     - 4.22 Ohm
    * - N2
      - bhips_nsw_iso
-     - 1920 um, 192 fingers of 10 um
+     - 1960 um, 196 fingers of 10 um
      - flying, V_CF
-     - 38.0 / 120 mA
-     - 2.84 Ohm
+     - 42.3 / 142 mA
+     - 2.73 Ohm
 
 .. list-table:: Predicted rows
    :header-rows: 1
@@ -165,34 +165,34 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
      - Verdict
    * - efficiency (%)
      - 80
-     - 36.2
-     - 48.2
-     - 38.8
-     - 51.1
-     - 32.8
-     - 46.9
-     - missed by 47 points
+     - 19.7
+     - 29.6
+     - 22.6
+     - 33.2
+     - 17.2
+     - 27.3
+     - missed by 63 points
    * - cf_ripple (mV)
      - 280
-     - 229
-     - 120
      - 210
-     - 68
-     - 261
-     - 182
+     - 112
+     - 180
+     - 110
+     - 248
+     - 135
      - met
    * - vds_peak (V)
      - 2.15
-     - 2.015
-     - 1.960
-     - 1.922
-     - 1.852
-     - 2.113
-     - 2.074
+     - 2.005
+     - 1.956
+     - 1.908
+     - 1.872
+     - 2.106
+     - 2.050
      - met
    * - stage_area (um2)
      - 1,100,000
-     - 266,761
+     - 415,616
      -
      -
      -
@@ -205,29 +205,29 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
 
    * - Term
      - mW
-   * - outer gates at VDD
-     - 18.1
-   * - drivers' overhead, fixed energy and bias
-     - 15.8
+   * - drivers' overhead and bias
+     - 74.1
    * - keeper
-     - 14.8
-   * - inner gates at V_CF
-     - 9.5
+     - 35.2
+   * - outer gates at VDD
+     - 20.1
    * - diode for the detector delay
-     - 7.9
+     - 19.2
+   * - inner gates at V_CF
+     - 13.5
    * - conduction and wiring
-     - 7.7
+     - 11.4
    * - bond wires, divider
      - 0.1
    * - total
-     - 73.8
+     - 173.6
 
-The efficiency row is out of reach by far more than the architecture's estimate of 66 % at 1.2 V. Three things set the point. The 2.2 V V_DS row leaves about 240 mV of ripple at ff after the bounce, excursion and offset allowances, and 262 pF of MIM then needs about 300 MHz. Zero-voltage switching needs a current swing of more than twice the load current at every corner from one L, so the peak current is about 120 mA, and the inner PMOS must be 4300 um wide to carry it in its linear region at a V_CF drive. The inner gates' charge comes out of C_F, and at these widths the inductor cannot return it at 2.4 V, so the keeper stays on and costs about 12 to 15 mW. The efficiency row stays on the list of open items with this prediction until the power bench measures it.
+The efficiency row is out of reach by far more than the architecture's estimate of 66 % at 1.2 V. The drivers set the point. Their energy, measured on ``bhips_driver`` by the driver bench at the first pass's 300 MHz point, is 2.60 (rail) and 1.62 (flying) times the switches' gate energy again, against the 0.56 that taper-4 chains alone spend. The flying drivers take their share out of C_F at every B edge, which steps V_CF by about 150 mV and holds the ripple row above its 280 mV target below about 400 MHz, so the choice moved from 300 to 450 MHz. Zero-voltage switching then needs a peak current of about 140 mA, and the keeper that returns the flying drivers' charge costs 26 to 35 mW. The efficiency row stays on the list of open items with this prediction until the power bench measures it. ``doc/driver.rst`` gives the driver's own figures.
 
 Node swings
 -----------
 
-The model takes every edge as instant. ``build/stage.json`` therefore records, for every edge of every case, the current at the edge, the capacitance of the nodes that move and the time that current takes to swing them (C dV / I, with the current held), and ``bhips size stage`` prints the slowest. At the chosen point most swings take 60 to 290 ps, against a dead time of 250 ps. At ss and 1.2 V the two rising edges see only the reversal margin (-5.1 and -6.0 mA) against 4.2 and 5.6 pF, so their swings would take 1.3 and 1.5 ns. Those nodes are not swung by the inductor in any dead time, and the model counts them as partly hard edges (about 2.4 mW at that case). The margin of 5 mA keeps the current's sign, not the swing, and the driver must be designed for these edges.
+The model takes every edge as instant. ``build/stage.json`` therefore records, for every edge of every case, the current at the edge, the capacitance of the nodes that move and the time that current takes to swing them (C dV / I, with the current held), and ``bhips size stage`` prints the slowest. At the chosen point most swings take 56 to 204 ps, against a dead time of 250 ps. At ss and 1.2 V the two rising edges see only the reversal margin (-5.9 and -5.1 mA) against 4.1 and 5.3 pF, so their swings would take 1.1 and 1.6 ns. Those nodes are not swung by the inductor in any dead time, and the model counts them as partly hard edges (about 3.5 mW at that case). The margin of 5 mA keeps the current's sign, not the swing, and the driver must be designed for these edges.
 
 Checks
 ------
@@ -254,11 +254,11 @@ Checks
      - ``tests/test_devices.py``
      - one point per corner re-simulated within 2 %, the ss point at V_GS 1.385 V with the body bias as drawn
    * - Loss terms
-     - ``tests/test_losses.py``
-     - each term at tt against a schematic-level ngspice run within 0.3 mW, with three listed misses (below)
+     - ``tests/test_losses.py``, ``tests/test_driver_runs.py``
+     - each term at tt against a schematic-level ngspice run within 0.3 mW, with three listed misses (below); the drivers' energy against the driver bench at tt within 10 % (rail 138.3 against 138.2 pJ, flying 66.3 against 62.1 pJ a period)
    * - Inductor current and V_CF swing
      - ``tests/test_stage_waveform.py``
-     - a schematic-level transient of the four switches at the chosen widths, ideal gate sources with the model's duties and 100 ps dead time, at tt and both outputs; 14 of 19 figures agree within their tolerances (10 % on currents, 15 % on the swing), five are listed misses (below)
+     - a schematic-level transient of the four switches at the chosen widths, ideal gate sources with the model's duties and 100 ps dead time, at tt and both outputs; 10 of 19 figures agree within their tolerances (10 % on currents, 15 % on the swing), nine are listed misses (below)
    * - Swing time
      - ``tests/test_sizing.py``
      - by hand at one edge, and the slowest of unequal swings picked in both orders
@@ -280,7 +280,7 @@ These tests fail and stay in as listed misses, which do not fail CI.
 - Conduction at 300 MHz and 2.4 V reads 13.51 mW in the model and 13.97 mW in ngspice. P2 reaches 0.27 V across it at the peak current, where its resistance is above the 50 mV figure of the data.
 - The diode term reads 12.15 mW against 14.90 mW. The transient drop of P2 at a low current density is above its static drop, and N1's drop overshoots at the start of each pulse.
 - A hard edge at 12 nH costs 4.02 mW in ngspice against the model's 1.64 mW. A hard turn-on spends more in the channels than half C V squared of the node.
-- The model takes every edge as instant. In the transient of the whole stage the kit's gate resistance delays each channel by 23 to 107 ps, and the B rising edge completes 70 to 95 ps late. The reversed current at that edge is then 16 to 21 mA deeper than the model's (-44.0 against -27.8 mA at 1.2 V, -63.5 against -42.0 mA at 2.4 V), the valley at 1.2 V is -44.0 against -31.0 mA, the B falling edge at 1.2 V is 74.4 against 67.3 mA, and at 2.4 V the model's duties deliver 20.3 mA in place of 30 mA.
+- The model takes every edge as instant. In the transient of the whole stage the kit's gate resistance delays each channel, and the B rising edge completes late. The reversed current at that edge is then 17 to 32 mA deeper than the model's (-72.3 against -39.9 mA at 1.2 V, -83.6 against -66.3 mA at 2.4 V), the peak at 1.2 V is 80.2 against 71.0 mA, the B falling edge at 1.2 V is 80.2 against 66.4 mA, the A rising edge at 1.2 V reverses only -32.8 against -43.8 mA, and the model's duties deliver 26.4 mA at 1.2 V and 18.8 mA at 2.4 V in place of 30 mA.
 - Above D = 0.5 a wider PWM_A discharges C_F (tt, 2.4 V), because under zero-voltage switching the current in the discharging state is largely negative. The balance trim must change its sign with the duty region.
 
 The third-quadrant drop of the PMOS depends on the total width, because the kit sets the body resistance per finger. The data at 100 fingers are within 5 % of 73 to 250 fingers.

@@ -26,10 +26,6 @@ RAIL_SWITCHES = ("P1", "N1")
 SAMPLES = 40
 STEP_S = 1e-12
 GATE_RESISTANCE_OHM = 20.0
-FIRST_STAGE_UM = 1.0
-
-# a usual taper for a chain driving a large gate
-DRIVER_TAPER = 4.0
 
 
 def listed_miss(reason):
@@ -198,49 +194,6 @@ def test_gate(soft, tmp_path):
 
 def test_flying(soft, tmp_path):
     compare("flying", soft.losses_w["flying"], gate_run(("P2", "N2"), soft.vdd / 2, tmp_path / "flying"))
-
-
-# driver
-def inverter_device(kind, width):
-    width = round(width, 2)
-    return {"width": width, "fingers": max(1, math.ceil(width / DEVICES[kind]["finger"] - 1e-9))}
-
-
-def driver_chain(name, supply, taper, devices):
-    """Inverters from a small first stage up to the switch gate, each the taper larger than the one before."""
-    kind = stage_model.KIND[name]
-    load = devices.gate_charge_fc_um(CORNER, kind, supply) * WIDTHS_UM[name]
-    inverter = devices.gate_charge_fc_um(CORNER, "nmos", supply) + 2 * devices.gate_charge_fc_um(CORNER, "pmos", supply)
-    count = max(1, round(math.log(load / (inverter * FIRST_STAGE_UM)) / math.log(taper)))
-    stages = []
-    for power in range(count, 0, -1):
-        width = load / taper ** power / inverter
-        stages.append({"nmos": inverter_device("nmos", width), "pmos": inverter_device("pmos", 2 * width)})
-    entry = switch(name)
-    entry.update({"supply": supply, "stages": stages, "rest": "0" if kind == "nmos" else f"{entry['name']}_supply"})
-    return entry
-
-
-def test_driver(spec, devices, soft, tmp_path):
-    drive = spec["drive"]
-    taper = DRIVER_TAPER
-    chains = [driver_chain(name, soft.vdd if name in RAIL_SWITCHES else soft.vdd / 2, taper, devices) for name in stage_model.SWITCHES]
-    for chain in chains:
-        widths = " ".join(f"{stage['nmos']['width']:g}" for stage in chain["stages"])
-        print(f"  {chain['name'].upper()}: {len(chain['stages'])} stages at {chain['supply']:.2f} V, NMOS widths {widths} um")
-    edge = 50e-12
-    output = simulate(
-        "loss_driver.sp", tmp_path / "driver", chains=chains, lengths={kind: device["length"] for kind, device in DEVICES.items()},
-        period=PERIOD_S, edge=edge, width=PERIOD_S / 2 - edge, start=PERIOD_S, stop=3 * PERIOD_S,
-    )
-    for chain in chains:
-        gate = measure.parse(output, f"gate_{chain['name']}_j")
-        overhead = measure.parse(output, f"overhead_{chain['name']}_j")
-        print(f"  {chain['name'].upper()}: chain {overhead / gate:.2f} of its gate energy")
-    fixed = drive["fixed_energy_pj"] * 1e-12 * FREQUENCY_HZ + drive["static_uw"] * 1e-6
-    gates = soft.losses_w["gate"] + soft.losses_w["flying"]
-    print(f"  model: {drive['overhead_fraction']} of {gates * 1e3:.4f} mW of gates plus {fixed * 1e3:.4f} mW fixed and static")
-    compare("driver", soft.losses_w["driver"], measure.parse(output, "driver_w"))
 
 
 # third quadrant

@@ -321,6 +321,10 @@ def test_area_estimate_against_drawn_cells():
         layout.read(str(gds))
         box = layout.top_cell().dbbox()
         drawn = box.width() * box.height()
+        if plan["kind"] == "devices":
+            # the driver's area is held by the specification's other area, not estimated per um
+            print(f"{plan['cell']}: drawn {drawn:.1f} um2, counted in [area] other_um2")
+            continue
         if plan["kind"] == "switch":
             estimate = area.switch_area(kinds[plan["device"]], plan["w_um"], plan["finger_w_um"], plan["bus_height_um"], plan["isolated"])
         else:
@@ -344,7 +348,7 @@ def test_keeper_term_by_hand(devices):
     operation = operate(loaded, devices, design, "tt", 1.2)
     vcf = 3.3 / 2
     charge = sum(devices.gate_charge_fc_um("tt", kind, vcf) * 1e-15 * width for kind, width in (("pmos", 4300.0), ("nmos", 1920.0)))
-    hand = charge * (1 + loaded["drive"]["overhead_fraction"]) * 300e6 * (3.3 - vcf)
+    hand = charge * (1 + loaded["drive"]["flying_overhead_fraction"]) * 300e6 * (3.3 - vcf)
     print(f"keeper: model {operation.losses_w['keeper'] * 1e3:.4f} mW, hand {hand * 1e3:.4f} mW")
     assert operation.losses_w["keeper"] == pytest.approx(hand, rel=1e-6)
 

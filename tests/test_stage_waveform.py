@@ -58,20 +58,25 @@ def listed_miss(reason):
 
 LATE_B_RISING = (
     "The reversed current cannot swing SW while the falling gate of N2 holds it through the gate resistance "
-    "of the kit's device, so the node moves only when P2 turns on. The current turns 95 ps after the model's "
-    "edge at 1.2 V and 68 ps after it at 2.4 V."
+    "of the kit's device, so the node moves only when P2 turns on, and the current turns deeper than the "
+    "model's instant edge lets it."
 )
+# figures of the chosen point of build/stage.json, 450 MHz and 2.12 nH
 MISSES = {
+    ("mean", 1.2): listed_miss("Model 30.00 mA, ngspice 26.44 mA. " + LATE_B_RISING),
     ("mean", 2.4): listed_miss(
-        "Model 30.00 mA, ngspice 20.30 mA. SW stays at VDD - V_CF after the B rising edge and the current "
-        "turns 21 mA deeper, which carries through the long (1, 1) state. " + LATE_B_RISING
+        "Model 30.00 mA, ngspice 18.76 mA. SW stays at VDD - V_CF after the B rising edge and the current "
+        "turns 17 mA deeper, which carries through the long (1, 1) state. " + LATE_B_RISING
     ),
-    ("valley", 1.2): listed_miss("Model -31.02 mA at the A rising edge, ngspice -44.02 mA at the B rising edge. " + LATE_B_RISING),
-    ("b_rising", 1.2): listed_miss("Model -27.76 mA, ngspice -44.02 mA. " + LATE_B_RISING),
-    ("b_rising", 2.4): listed_miss("Model -41.98 mA, ngspice -63.48 mA. " + LATE_B_RISING),
-    ("b_falling", 1.2): listed_miss(
-        "Model 67.25 mA, ngspice 74.37 mA. In state (0, 1) the current climbs 36 mA in 600 ps against the model's 25.5 mA. "
-        "V_CF settles 32 mV above VDD/2, and P2 driven at VDD/2 has 0.37 ohm less than the model takes at the lowest V_CF."
+    ("peak", 1.2): listed_miss("Model 71.00 mA, ngspice 80.15 mA at the B falling edge. " + LATE_B_RISING),
+    ("valley", 1.2): listed_miss("Model -43.83 mA at the A rising edge, ngspice -72.31 mA at the B rising edge. " + LATE_B_RISING),
+    ("valley", 2.4): listed_miss("Model -66.35 mA, ngspice -83.63 mA at the B rising edge. " + LATE_B_RISING),
+    ("b_rising", 1.2): listed_miss("Model -39.86 mA, ngspice -72.31 mA. " + LATE_B_RISING),
+    ("b_rising", 2.4): listed_miss("Model -66.35 mA, ngspice -83.63 mA. " + LATE_B_RISING),
+    ("b_falling", 1.2): listed_miss("Model 66.37 mA, ngspice 80.15 mA. The deeper B rising reversal lifts the whole (0, 1) state. " + LATE_B_RISING),
+    ("a_rising", 1.2): listed_miss(
+        "Model -43.83 mA, ngspice -32.83 mA. The mean current is 3.6 mA low, so the ripple sits lower and the "
+        "A rising edge reverses less than the model gives."
     ),
 }
 

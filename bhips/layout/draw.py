@@ -8,14 +8,29 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 import klayout.db as db  # noqa: E402
 
 from bhips.layout.capacitor import draw_capacitor  # noqa: E402
+from bhips.layout.devices import draw_devices  # noqa: E402
 from bhips.layout.switch import draw_switch  # noqa: E402
 
-DRAWERS = {"switch": draw_switch, "capacitor": draw_capacitor}
+DRAWERS = {"switch": draw_switch, "capacitor": draw_capacitor, "devices": draw_devices}
+
+
+def read(plan_path):
+    if not os.path.isfile(plan_path):
+        raise ValueError(f"{plan_path}: no such plan")
+    try:
+        with open(plan_path) as handle:
+            plan = json.load(handle)
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"{plan_path}: not valid JSON ({error})") from None
+    if not isinstance(plan, dict) or not isinstance(plan.get("cell"), str):
+        raise ValueError(f"{plan_path}: no cell name")
+    if plan.get("kind") not in DRAWERS:
+        raise ValueError(f"{plan_path}: kind must be one of {sorted(DRAWERS)}, not {plan.get('kind')!r}")
+    return plan
 
 
 def main(plan_path, gds_path):
-    with open(plan_path) as handle:
-        plan = json.load(handle)
+    plan = read(plan_path)
     print(f"draw: {plan['cell']} from {plan_path}")
 
     layout = db.Layout()

@@ -33,3 +33,42 @@ def cuts_in_row(length, size, space):
     if length < size:
         return 0
     return int((length - size) / (size + space) + 1e-9) + 1
+
+
+# Device list cell geometry
+DEVICE_KINDS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+DEVICE_MINIMUM_LENGTH = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
+DEVICE_MAXIMUM_LENGTH = 10.0
+FINGER_RANGE = (0.30, 20.0)
+MAXIMUM_FINGERS = 200
+
+# Saturation current a um of gate width can pass, rounded up from the ff corner of
+# data/sg13g2_devices.json; a terminal never carries more than its device can drive.
+DRIVE_MA_PER_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.15}
+
+DEVICE_STRAP_MAXIMUM = 0.80
+STRIP_METAL = 0.26
+STRIP_MINIMUM_LENGTH = 0.36
+SHORT_VIA_END = 0.05
+SOURCE_BAR_GAP = 0.50
+DRAIN_BAR_GAP = 0.30
+LIGHT_WIRE = 0.30
+LIGHT_BAR = 0.60
+WIRE_SPACE = 0.30
+# Wires are cut into pieces no wider than this, so no part of them is wide metal (Mn.f).
+WIDE_WIRE = 9.00
+BAR_METALS = ("Metal2", "Metal3", "Metal4")
+TILE_GAP = 1.00
+TAP_PIN = 0.40
+CUT_MARGIN = 0.05
+LIGHT_LANDING = 0.60
+LANDING_GAP = 0.60
+TRACK_SPACE = 0.30
+WIDE_TRACK_SPACE = 0.60
+TRACK_END_SPACE = 0.60
+TRACK_MINIMUM_LENGTH = 1.00
+CHANNEL_MARGIN = 1.00
+ROW_GAP = 4.00
+DOMAIN_GAP = 4.00
+ISOLATION_RING_CENTRE = 0.54
+ISOLATION_PAD = 0.39

@@ -97,3 +97,17 @@ def boxes(layout, cell, name):
     if index is None:
         return []
     return [shape.bbox().to_dtype(DBU) for shape in cell.shapes(index).each() if not shape.is_text()]
+
+
+def place_isolbox(layout, canvas, outer, clearance, well):
+    """The kit's isolbox around a tap ring of the given outer edge; returns the box's inner edge."""
+    inner = tuple(snap(value) for value in (outer[0] - clearance, outer[1] - clearance, outer[2] + clearance, outer[3] + clearance))
+    box = pcell(
+        layout,
+        "isolbox",
+        l=f"{snap(inner[2] - inner[0] + 2 * well):.3f}u",
+        w=f"{snap(inner[3] - inner[1] + 2 * well):.3f}u",
+        cont_ring="O",
+    )
+    canvas.place(box, inner[0], inner[1])
+    return inner

@@ -23,7 +23,7 @@ from .rules import (
     VIA_SPACE,
     WELL_MARGIN,
 )
-from .shapes import Canvas, boxes, pcell, snap
+from .shapes import Canvas, boxes, pcell, place_isolbox, snap
 
 
 def draw_switch(layout, cell, plan):
@@ -124,20 +124,7 @@ def draw_switch(layout, cell, plan):
 
     # isolation box around the p-well
     if plan.get("isolated"):
-        inner = (
-            outer[0] - ISOLATION_CLEARANCE,
-            outer[1] - ISOLATION_CLEARANCE,
-            outer[2] + ISOLATION_CLEARANCE,
-            outer[3] + ISOLATION_CLEARANCE,
-        )
-        box = pcell(
-            layout,
-            "isolbox",
-            l=f"{snap(inner[2] - inner[0] + 2 * ISOLATION_WELL):.3f}u",
-            w=f"{snap(inner[3] - inner[1] + 2 * ISOLATION_WELL):.3f}u",
-            cont_ring="O",
-        )
-        canvas.place(box, inner[0], inner[1])
+        inner = place_isolbox(layout, canvas, outer, ISOLATION_CLEARANCE, ISOLATION_WELL)
         canvas.label("Metal1.text", ports["isolation"], snap(inner[0] - 0.54), snap((inner[1] + inner[3]) / 2))
 
 

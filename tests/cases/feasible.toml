@@ -40,6 +40,7 @@ wiring_fraction = 0.10
 # all, in the ngspice run of tests/test_losses.py at the chosen point. Level shifters,
 # detectors and their bias are estimates until the driver is drawn.
 overhead_fraction = 0.56
+flying_overhead_fraction = 0.56
 fixed_energy_pj = 1.0
 static_uw = 100.0
 detector_delay_ps = 100.0
@@ -54,12 +55,17 @@ bounce_mv = 100.0
 # The inner drivers' charge is returned by the keeper from VDD, which stays on. At the widths
 # that carry the zero-voltage-switching peaks, the inductor cannot return it at 2.4 V.
 flying_supply = "keeper"
+shoot_through_pc = 1.0
 
 [board]
 bond_wire_ohm = 0.1
 # the SW pad, until it is sized
 pad_capacitance_pf = 2.0
 divider_ua = 10.0
+# On-chip decoupling from VDD to VSS. L (I / dV)^2 with the two 1 nH bond wires, the 100 mA that
+# the A falling edge stops in them and the 100 mV bounce gives 2 nF. The driver bench places it
+# as a bench element until bhips_stage draws it.
+decoupling_nf = 2.0
 
 # area capacitance of the kit's deep n-well to substrate diode, taken for every
 # well that moves with CFT

@@ -36,13 +36,18 @@ pmos_finger_um = 20.0
 wiring_fraction = 0.10
 
 [drive]
-# Tapered hv inverter chains of taper 4 spent 0.49 to 0.63 of the gate energy, 0.56 in
-# all, in the ngspice run of tests/test_losses.py at the chosen point. Level shifters,
-# detectors and their bias are estimates until the driver is drawn.
-overhead_fraction = 0.56
-fixed_energy_pj = 1.0
-static_uw = 100.0
-detector_delay_ps = 100.0
+# Measured on bhips_driver by the driver bench at tt (bhips bench driver --corner tt --view
+# schematic) at 300 MHz, 31 units, P1 2000, P2 4300, N1 630 and N2 1920 um, at 1.2 V. The rail
+# drivers took 187.8 pJ a period from VDD against 52.1 pJ of P1 and N1 gate energy, and the
+# flying drivers 70.0 pJ from CFT against 26.7 pJ of P2 and N2 gate energy, so they spend 2.60
+# and 1.62 times the gate energy again. The standing current, 7 uA in the static states of
+# tests/test_driver.py, is 23 uW. The detector delay is the mean time a node spent more than
+# 0.3 V past its rail over the eight edges of the tt runs.
+overhead_fraction = 2.60
+flying_overhead_fraction = 1.62
+fixed_energy_pj = 0.0
+static_uw = 23.0
+detector_delay_ps = 124.0
 # longest dead time in which the inductor current may swing a node
 transition_ps = 250.0
 # least reversed current before a rising edge
@@ -54,12 +59,19 @@ bounce_mv = 100.0
 # The inner drivers' charge is returned by the keeper from VDD, which stays on. At the widths
 # that carry the zero-voltage-switching peaks, the inductor cannot return it at 2.4 V.
 flying_supply = "keeper"
+# charge that may pass rail to rail through both switches of a pair at one edge, in the
+# driver bench
+shoot_through_pc = 1.0
 
 [board]
 bond_wire_ohm = 0.1
 # the SW pad, until it is sized
 pad_capacitance_pf = 2.0
 divider_ua = 10.0
+# On-chip decoupling from VDD to VSS. L (I / dV)^2 with the two 1 nH bond wires, the 100 mA that
+# the A falling edge stops in them and the 100 mV bounce gives 2 nF. The driver bench places it
+# as a bench element until bhips_stage draws it.
+decoupling_nf = 2.0
 
 # area capacitance of the kit's deep n-well to substrate diode, taken for every
 # well that moves with CFT
@@ -67,8 +79,10 @@ divider_ua = 10.0
 well_ff_per_um2 = 0.070
 
 [area]
-# driver, decoupling, divider, pre-charge and routing, until they are drawn
-other_um2 = 60000.0
+# bhips_driver as drawn at the chosen point (148,430 um2 in signoff's figures), and 60,000 um2
+# for the divider, the pre-charge and the routing until they are drawn. The 2 nF of decoupling
+# is not counted; at the hv MOS capacitor's 1.3 fF/um2 it alone would take 1.5 mm2.
+other_um2 = 210000.0
 
 [sweep]
 f_min_mhz = 100.0

@@ -10,39 +10,40 @@ The chosen point, from `make stage`:
 
 | f_sw | C_F | L | P1 | P2 | N1 | N2 | Estimated stage area |
 |---|---|---|---|---|---|---|---|
-| 300 MHz | 31 units of 75 x 75 um | 4.00 nH | 2000 um | 4300 um | 630 um | 1920 um | 266,761 um2 |
+| 450 MHz | 31 units of 75 x 75 um | 2.12 nH | 1440 um | 3920 um | 500 um | 1960 um | 415,616 um2 |
 
 | Row | Limit | Worst predicted figure | Where |
 |---|---|---|---|
-| efficiency | at least 80 % | 32.8 %, missed | ff, 1.2 V |
-| cf_ripple | at most 300 mV | 261 mV | ff, 1.2 V |
-| vds_peak | at most 2.2 V | 2.113 V | ff, 1.2 V |
-| stage_area | at most 1.2 mm2 | 0.267 mm2 | |
+| efficiency | at least 80 % | 17.2 %, missed | ff, 1.2 V |
+| cf_ripple | at most 300 mV | 248 mV | ff, 1.2 V |
+| vds_peak | at most 2.2 V | 2.106 V | ff, 1.2 V |
+| stage_area | at most 1.2 mm2 | 0.416 mm2 | |
 
-The efficiency row is predicted out of reach, and the sizing names it as missed and exits 0. The predicted efficiency at tt is 36.2 % at 1.2 V and 48.2 % at 2.4 V. Most of the loss is gate charge at 300 MHz and the keeper, which must stay on because the inductor cannot return the inner gates' charge at 2.4 V. [doc/sizing.rst](doc/sizing.rst) gives the breakdown.
+The efficiency row is predicted out of reach, and the sizing names it as missed and exits 0. The predicted efficiency at tt is 19.7 % at 1.2 V and 29.6 % at 2.4 V. Most of the loss is the drivers, whose measured energy is 2.6 (rail) and 1.6 (flying) times the switches' gate energy again, the gate charge at 450 MHz and the keeper. The flying drivers' charge steps V_CF at every B edge, which pushes the ripple row, and with it f_sw, up from 300 MHz. [doc/sizing.rst](doc/sizing.rst) gives the breakdown.
 
 ## Cells
 
-The cells are the central devices of the stage, sized from `build/stage.json`.
+The cells are the central devices of the stage and their gate driver, all sized from `build/stage.json`.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| bhips_psw | P1, sg13_hv_pmos, 100 fingers of 20 um, L 0.40 um, in its n-well inside a closed n+ tap ring | D, G, S, B (well) |
-| bhips_psw_inner | P2, the same cell with 215 fingers, its well tied to CFT in the stage | D, G, S, B (well) |
-| bhips_nsw | N1, sg13_hv_nmos, 63 fingers of 10 um, L 0.45 um, in a closed p+ tap ring | D, G, S, VSS (ring and substrate) |
-| bhips_nsw_iso | N2, 192 fingers of 10 um in an isolated p-well (the kit's isolbox) | D, G, S, B (p-well), ISO (isolation well) |
+| bhips_psw | P1, sg13_hv_pmos, 72 fingers of 20 um, L 0.40 um, in its n-well inside a closed n+ tap ring | D, G, S, B (well) |
+| bhips_psw_inner | P2, the same cell with 196 fingers, its well tied to CFT in the stage | D, G, S, B (well) |
+| bhips_nsw | N1, sg13_hv_nmos, 50 fingers of 10 um, L 0.45 um, in a closed p+ tap ring | D, G, S, VSS (ring and substrate) |
+| bhips_nsw_iso | N2, 196 fingers of 10 um in an isolated p-well (the kit's isolbox) | D, G, S, B (p-well), ISO (isolation well) |
 | bhips_cf | C_F, 31 cap_cmim units of 75 x 75 um (174,375 um2 of MIM) | CFT (top plates), CFB (bottom plates) |
+| bhips_driver | Gate driver of the four switches, 196 hv devices, 945 x 157 um ([doc/driver.rst](doc/driver.rst)) | PWM_A, PWM_B, EN, SW, CFT, CFB, GP1, GN1, GP2, GN2, VDD, VSS |
 
-P2 has a cell of its own because its width optimum at the flying-domain drive is about twice P1's. Drain and source are combed out to a bus each, and the gate is joined by a poly bar under the fingers with a Metal1 strap. The ring is labelled with its net on Metal1, and the drain and source buses are labelled on TopMetal1.
+P2 has a cell of its own because its width optimum at the flying-domain drive is more than twice P1's. Drain and source are combed out to a bus each, and the gate is joined by a poly bar under the fingers with a Metal1 strap. The ring is labelled with its net on Metal1, and the drain and source buses are labelled on TopMetal1.
 
 The metal is sized for each switch's RMS current from `build/stage.json` (`current_ma`, rounded up to 0.1 mA) against the limits of the SG13G2 Process Specification (section 2.15), which `data/sg13g2_current_limits.toml` holds. An inner strip collects two fingers, so it carries 2 I / n for n fingers. Straps are stacked from Metal2 up until they carry that, with a via column along each finger, and each bus is drawn on every metal from Metal2 to TopMetal1 with via arrays between them. The plan in `build/layout` records the current each strap, bus and bus via array may carry.
 
 | Cell | Design current | Strip current | Strap metals | Strap limit | Bus height | Bus limit | Bus via limit |
 |---|---|---|---|---|---|---|---|
-| bhips_psw | 50.6 mA | 1.01 mA | Metal2 | 1.06 mA | 2.2 um | 50.6 mA | 257.6 mA |
-| bhips_psw_inner | 53.4 mA | 0.50 mA | Metal2 | 1.06 mA | 2.4 um | 55.2 mA | 557.2 mA |
-| bhips_nsw | 37.0 mA | 1.17 mA | Metal2, Metal3 | 2.32 mA | 2.0 um | 46.0 mA | 86.8 mA |
-| bhips_nsw_iso | 38.0 mA | 0.40 mA | Metal2 | 1.16 mA | 2.0 um | 46.0 mA | 264.6 mA |
+| bhips_psw | 59.4 mA | 1.65 mA | Metal2, Metal3 | 2.12 mA | 2.6 um | 59.8 mA | 184.8 mA |
+| bhips_psw_inner | 62.3 mA | 0.64 mA | Metal2 | 1.06 mA | 2.8 um | 64.4 mA | 509.6 mA |
+| bhips_nsw | 40.9 mA | 1.64 mA | Metal2, Metal3 | 2.32 mA | 2.0 um | 46.0 mA | 68.6 mA |
+| bhips_nsw_iso | 42.3 mA | 0.43 mA | Metal2 | 1.16 mA | 2.0 um | 46.0 mA | 270.2 mA |
 
 These figures come from `bhips layout` on `build/stage.json`. The bus figures assume that the whole current leaves at one end of the bus.
 
@@ -52,13 +53,19 @@ These figures come from `bhips layout` on `build/stage.json`. The bus figures as
 
 | Cell | Figure | tt schematic | tt extracted | ss extracted | ff extracted |
 |---|---|---|---|---|---|
-| bhips_psw | R_on | 2.40 Ohm | 2.84 Ohm | 4.26 Ohm | 2.08 Ohm |
-| bhips_psw_inner | R_on | 1.12 Ohm | 1.57 Ohm | 2.23 Ohm | 1.22 Ohm |
-| bhips_nsw | R_on | 2.23 Ohm | 2.72 Ohm | 3.84 Ohm | 2.11 Ohm |
-| bhips_nsw_iso | R_on | 0.73 Ohm | 1.27 Ohm | 1.64 Ohm | 1.07 Ohm |
+| bhips_psw | R_on | 3.33 Ohm | 3.69 Ohm | 5.65 Ohm | 2.64 Ohm |
+| bhips_psw_inner | R_on | 1.22 Ohm | 1.61 Ohm | 2.33 Ohm | 1.22 Ohm |
+| bhips_nsw | R_on | 2.81 Ohm | 3.34 Ohm | 4.74 Ohm | 2.57 Ohm |
+| bhips_nsw_iso | R_on | 0.72 Ohm | 1.26 Ohm | 1.63 Ohm | 1.06 Ohm |
 | bhips_cf | C | 261.9 pF | 262.4 pF | 288.6 pF | 236.2 pF |
 
-The schematic figures at tt agree with the device data (1405 and 4795 Ohm um over W) within 1 %, and C_F with 31 x 75 x 75 um2 at 1.5 fF/um2 (261.6 pF). These R_on figures are at the full supply on every gate, so the inner switches read lower here than at their flying-domain drive. The extraction adds 0.44 to 0.54 Ohm to every switch, 18 to 74 % of its channel resistance, while the sizing assumes the router's budget of 10 %. C_F is smallest at ff, whose capacitor corner (bcs) is the low one.
+The schematic figures at tt agree with the device data (1405 and 4795 Ohm um over W) within 1 %, and C_F with 31 x 75 x 75 um2 at 1.5 fF/um2 (261.6 pF). These R_on figures are at the full supply on every gate, so the inner switches read lower here than at their flying-domain drive. The extraction adds 0.36 to 0.54 Ohm to every switch, 11 to 76 % of its channel resistance, while the sizing assumes the router's budget of 10 %. C_F is smallest at ff, whose capacitor corner (bcs) is the low one.
+
+## Gate driver
+
+`bhips_driver` drives P1 and N1 rail to rail and P2 and N2 inside the flying domain. Each switch turns on through a stack of its turn-on device and a V_DS sense device whose gate is the switch node, so it turns on once its node has moved a threshold towards its rail, and a bypass turns it on a fixed time after its partner is off when the node does not move. [doc/driver.rst](doc/driver.rst) describes the circuit, the driver bench and its results.
+
+`bhips bench driver` runs the driver with the four switch cells and C_F in ngspice (deck `benches/driver.sp`) at every corner of the specification and prints, per edge, the turn-on delay, the excursion past the rail, the diode time, the shoot-through charge and the V_DS at turn-on, and per switch the peak |V_DS|. On the schematic cells at the chosen point every corner misses, at the worst by 3.596 V of peak |V_DS| at tt and 2.4 V, or a switch that is not turned on in its window (`tests/test_driver_runs.py`). The A pair works at 1.2 V at tt and ff. The flying logic at V_CF takes 1.9 to 4.0 ns from a PWM_B edge to its gates, more than the 2.22 ns period.
 
 ## Use
 
@@ -69,12 +76,16 @@ You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspic
 | `make` | Installs what is missing into `.venv`, sizes the stage into `build/stage.json`, writes the cell plans and schematics, and draws every cell into `build/gds` |
 | `make test` | Runs the unit tests, `make check-layout` and the whole sign-off, and prints the open items of `signoff/pending` |
 
-The other targets are `make stage` (the sizing alone), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
+The other targets are `make stage` (the sizing alone), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
 
 ## Known gaps
 
-- The sizing's model takes every edge as instant. A transient of the stage at the chosen widths shows the kit's gate resistance delaying the edges by tens of ps, so the weak rising edge reverses 16 to 21 mA deeper than predicted and the model's duties deliver two thirds of the load at 2.4 V. At ss and 1.2 V the chosen point reverses the current by only the 5 mA margin, which would take 1.3 to 1.5 ns to swing the rising edges, far over the 250 ps dead time. The model also misses three of its loss comparisons (conduction at high current, the diode term and a hard edge) and the sign of the balance trim above D = 0.5. [doc/sizing.rst](doc/sizing.rst) lists every miss.
-- The keeper returns the inner gates' charge all the time, not only during soft start, and costs 12 to 15 mW. The pre-charge cell that holds it is not drawn yet.
+- The sizing's model takes every edge as instant. A transient of the stage at the chosen widths shows the kit's gate resistance delaying the edges by tens of ps, so the B rising edge reverses 17 to 32 mA deeper than predicted and the model's duties deliver 18.8 of the 30 mA at 2.4 V. At ss and 1.2 V the chosen point reverses the current by only 5.1 and 5.9 mA at the rising edges, which swings no node in a dead time. The model also misses three of its loss comparisons (conduction at high current, the diode term and a hard edge) and the sign of the balance trim above D = 0.5. [doc/sizing.rst](doc/sizing.rst) lists every miss.
+- The gate driver misses the 2.2 V V_DS limit or a turn-on at every corner on the driver bench, and its listed misses in `tests/test_driver_runs.py` name each. The flying logic at V_CF is too slow for 450 MHz, P2 is not turned on in time at the B rising edge, and at D near 0.8 the short pulses of N2 do not get through. [doc/driver.rst](doc/driver.rst) gives the figures.
+- The driver bench holds the inductor current at each edge's value, and its 2 nF of decoupling and its keeper are bench elements. 2 nF of hv MOS capacitance would take about 1.5 mm2, more than the stage's area row allows, so the stage's decoupling is still open.
+- The driver's measured overhead moved the chosen point from 300 to 450 MHz. A second pass of the measurement would move it to 400 MHz, so the sizing and the driver are not yet at a fixed point.
+- The level shifters pull their latch nodes to VSS, below CFB, so the flying gates they drive see up to VDD across their oxide, the hv devices' rating.
+- The keeper returns the inner gates' charge all the time, not only during soft start. The pre-charge cell that holds it is not drawn yet.
 - The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
 - The brute-force check of the optimiser sweeps the widths only at 0.8 and 1.25 times the chosen ones, and the frequency only at the chosen one and its neighbours.
 - The switch straps are sized for current, not for resistance, so the extracted wiring is over the sizing's 10 % budget.
