@@ -39,9 +39,12 @@ START_S = 13e-9
 # The decoupling and the bond wires ring near 80 MHz. The ramp is slower than that ring, and this
 # series resistance brings its quality factor down to about 1.5.
 DECOUPLING_OHM = 0.5
-KEEPER_GM = 0.2
+# The keeper's loop crosses over near gm / C_F, 30 MHz, well below the pole of its 3 ns
+# averaging filter, so it settles without ringing in the long pulses of the latency run too.
+KEEPER_GM = 0.05
 KEEPER_CLAMP_A = 0.1
 KEEPER_SENSE_OHM = 1e3
+KEEPER_FILTER_S = 3e-9
 
 # transient
 STEP_S = 1e-12
@@ -318,7 +321,7 @@ def write_run(folder, case, spec, netlists, driver, decoupling_f=0.0, settle=SET
         "vcf_mid": case.vcf_mid_v,
         "keeper_gm": KEEPER_GM,
         "keeper_clamp_a": KEEPER_CLAMP_A,
-        "keeper_filter_f": case.period_s / KEEPER_SENSE_OHM,
+        "keeper_filter_f": KEEPER_FILTER_S / KEEPER_SENSE_OHM,
         "ramp_s": RAMP_S,
     }
     lines = [f"* sources, {corner.name} {case.vout:g} V", ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items())]

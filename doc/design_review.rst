@@ -24,7 +24,7 @@ Findings of the design review
      - serious
      - During a dead time the inductor drives SW or CFB a body-diode drop past its rail, which takes a switch over 2.2 V at ff.
      - Zero-voltage switching, turn-on from each switch's own V_DS, a V_DS budget per edge in the sizing, and N2 in an isolated p-well tied to CFB.
-     - bhips_nsw_iso is drawn in the kit's isolbox and passes ``signoff run`` lvs with its body B as a net of its own. The sizing holds the V_DS budget per edge at every corner and records each edge's current and node swing time in ``build/stage.json``. bhips_driver turns each switch on through a V_DS sense device stacked with its turn-on device and passes ``signoff run`` drc, lvs and pex. The driver bench (``tests/test_driver_runs.py``, ``doc/driver.rst``) measures the peak V_DS of each switch at every corner with a step of at most 5 ps. It misses 2.2 V or a turn-on at every corner: 2.442 V at tt and 1.2 V, 3.596 V at tt and 2.4 V, and the flying logic at V_CF is too slow for the B edges at 450 MHz. Those runs are listed misses, and the power bench waits on ``bhips:spec:vds_peak``.
+     - bhips_nsw_iso is drawn in the kit's isolbox and passes ``signoff run`` lvs with its body B as a net of its own. The sizing holds the V_DS budget per edge at every corner and records each edge's current and node swing time in ``build/stage.json``. bhips_driver turns each switch on through a V_DS sense device stacked with its turn-on device and passes ``signoff run`` drc, lvs and pex. The driver bench (``tests/test_driver_runs.py``, ``doc/driver.rst``) measures the peak V_DS of each switch at every corner with a step of at most 5 ps. It misses 2.2 V or a turn-on at every corner: at tt P2 is not turned on at 1.2 V and P1 reaches 3.659 V at 2.4 V, and the flying logic at V_CF is too slow for the B edges at 450 MHz. Those runs are listed misses, and the power bench waits on ``bhips:spec:vds_peak``.
    * - 3
      - serious
      - The inner drivers take about 20 pC a period from C_F, and open loop V_CF drifts away from VDD/2.

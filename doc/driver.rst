@@ -78,7 +78,7 @@ Driver bench
 - VDD and VSS through bond wires of 1 nH and 0.1 Ohm each, with on-chip decoupling of 2 nF in series with 0.5 Ohm from VDD to VSS (the specification's ``decoupling_nf``, a bench element until ``bhips_stage`` draws it);
 - the SW pad as 2 pF;
 - the inductor current as a current source out of SW, held at each edge's current from ``build/stage.json`` for 60 % of the time to the next edge, at most 1 ns, and linear between;
-- a keeper stand-in that returns the driver's CFT current and holds the mean V_CF at the model's;
+- a keeper stand-in that returns the driver's CFT current, averaged over 3 ns, and pulls the mean V_CF towards the model's with 0.05 A/V, clamped at 0.1 A;
 - PWM_A and PWM_B from the duties of ``build/stage.json``, each edge sent early by the driver's latency, so that the outgoing switch lets go at the record's time.
 
 The latency of each edge, PWM edge to the outgoing gate a quarter of its swing from off, comes from a first run of the same deck with no inductor current and 12 ns pulses. The supply ramps up with EN low, EN rises, and six periods settle before two are measured with a time step of at most 5 ps.
@@ -113,46 +113,48 @@ The figures below come from ``tests/test_driver_runs.py`` at the chosen point of
      - Largest shoot-through
      - Misses
    * - tt 1.2 V
-     - 2.442 V (N2)
-     - 755 mV (SW past CFT, B rising)
-     - 0.28 pC
-     - over 2.2 V; P2 not turned on at B rising
+     - 2.043 V (P2)
+     - 457 mV (SW past CFB, B falling)
+     - 0.17 pC
+     - P2 not turned on at B rising
    * - tt 2.4 V
-     - 3.596 V (P1)
-     - 1848 mV (CFB past VSS, A falling)
-     - 0.16 pC
+     - 3.659 V (P1)
+     - 1843 mV (CFB past VSS, A falling)
+     - 0.18 pC
      - over 2.2 V; N1, N2 and P2 not turned on
    * - ss 1.2 V
-     - 2.075 V (P1)
-     - 471 mV (CFB past VSS, A falling)
-     - 0.10 pC
+     - 2.010 V (P1)
+     - 425 mV (CFB past VSS, A falling)
+     - 0.12 pC
      - P1, N2 and P2 not turned on
    * - ss 2.4 V
-     - 1.866 V (N1)
+     - 1.812 V (N1)
      - 251 mV (CFT past VDD, A rising)
      - 0.16 pC
      - no switch turned on in its window
    * - ff 1.2 V
-     - 2.679 V (N2)
-     - 904 mV (SW past CFT, B rising)
-     - 0.25 pC
+     - 2.334 V (P2)
+     - 696 mV (SW past CFB, B falling)
+     - 0.24 pC
      - over 2.2 V; P2 not turned on at B rising
    * - ff 2.4 V
-     - 3.162 V (P2)
-     - 1530 mV (SW past CFB, B falling)
-     - 0.14 pC
-     - over 2.2 V; N2 not turned on
+     - 3.188 V (P2)
+     - 1122 mV (CFB past VSS, A falling)
+     - 0.09 pC
+     - over 2.2 V
 
-Every corner misses the 2.2 V V_DS limit or a turn-on. The A pair works at tt and ff at 1.2 V (P1 turns on 128 mV and N1 240 mV past their rails at tt), and the misses come from the flying domain and from the short pulses. The flying logic runs at V_CF, where an hv inverter takes about 250 ps against about 100 ps at 3.3 V, so a PWM_B edge takes 1.9 to 4.0 ns to reach the flying gates, more than the 2.22 ns period. P2's turn-on through its stack is slower than the B rising swing, so SW overshoots CFT, and at D near 0.8 the short pulses of N2 (312 to 470 ps) do not get through. At ss and 1.2 V the rising edges reverse only 5 to 6 mA, which swings no node, and the bypass comes too late.
+Every corner misses the 2.2 V V_DS limit or a turn-on. The A pair works at tt and ff at 1.2 V (P1 turns on 127 mV and N1 252 mV past their rails at tt), and the misses come from the flying domain and from the short pulses. The flying logic runs at V_CF, where an hv inverter takes about 250 ps against about 100 ps at 3.3 V, so a PWM_B edge takes 1.9 to 4.0 ns to reach the flying gates, more than the 2.22 ns period. P2's turn-on through its stack is slower than the B rising window, and at D near 0.8 the short pulses (312 to 470 ps) do not get through. At ss and 1.2 V the rising edges reverse only 5 to 6 mA, which swings no node, and the bypass comes too late.
 
-On the switch cells and C_F as signoff extracted them, at tt and 1.2 V, the peak is 2.285 V on N2, P2 is not turned on at the B rising edge, and the B pair passes 2.09 pC at the B falling edge, so that run misses too. Most of that charge is the outgoing switch's drain capacitance at a hard edge, which the measure counts with the overlap.
+On the switch cells and C_F as signoff extracted them, at tt and 1.2 V, the peak is 2.003 V on P1, the largest excursion 251 mV (CFB past VSS at A falling) and the largest shoot-through 0.18 pC, and P2 is not turned on at the B rising edge, so that run misses too.
 
-The detector sweep at tt shows the window on the A pair: at scale 0.5 N1 turns on 182 mV past its rail, at scale 2 it turns on 100 mV before it and the A pair passes 1.36 pC of shoot-through. No scale passes at any corner, because P2 is not turned on at the B rising edge at any scale.
+The detector sweep at tt shows the window on the A pair: at scale 0.5 N1 turns on 141 mV and P1 228 mV past their rails, at scale 2 they turn on 119 and 88 mV before them and the A pair passes 1.37 pC of shoot-through at A falling. No scale passes at any corner, because P2 is not turned on at the B rising edge at any scale.
+
+A run with the driver's own extraction as well (``bhips bench driver --corner tt --vout 1.2``, over ten minutes a run) is not part of the tests. With an earlier keeper stand-in, whose loop rang in the 12 ns pulses of the latency run, it ended in an error: P2 did not let go within 6 ns of a PWM_B falling edge, while V_CF swung between 0.8 and 3.8 V. The driver's extraction holds the five static states of ``tests/test_driver.py`` with the same gate levels and no standing current.
 
 Loss model
 ----------
 
-The driver's energy per period at tt and 1.2 V replaced the estimates of the sizing's loss model (``[drive]`` of ``tests/cases/pa_driver.toml``): the rail drivers spend 2.60 and the flying drivers 1.62 times their switches' gate energy again, and the detector delay is 124 ps. These were measured at the 300 MHz point of the first pass. With them the sizing moves to 450 MHz, because the flying drivers' charge steps V_CF at every B edge and the ripple row needs the higher frequency. At 450 MHz the model predicts 138.3 pJ from VDD and 66.3 pJ from CFT per period, and the bench measures 138.2 and 62.1 pJ (``test_loss_model_driver_energy``). A second pass would move the point again, to 400 MHz.
+The driver's energy per period at tt and 1.2 V replaced the estimates of the sizing's loss model (``[drive]`` of ``tests/cases/pa_driver.toml``): the rail drivers spend 2.60 and the flying drivers 1.62 times their switches' gate energy again, and the detector delay is 124 ps. These were measured at the 300 MHz point of the first pass. With them the sizing moves to 450 MHz, because the flying drivers' charge steps V_CF at every B edge and the ripple row needs the higher frequency. At 450 MHz the model predicts 138.3 pJ from VDD and 66.3 pJ from CFT per period, and the bench measures 138.2 and 56.8 pJ (``test_loss_model_driver_energy``, the flying figure a listed miss at 14 % under the model, with V_CF held 70 mV low). A second pass would move the point again, to 400 MHz.
 
 Checks
 ------

@@ -255,7 +255,7 @@ Checks
      - one point per corner re-simulated within 2 %, the ss point at V_GS 1.385 V with the body bias as drawn
    * - Loss terms
      - ``tests/test_losses.py``, ``tests/test_driver_runs.py``
-     - each term at tt against a schematic-level ngspice run within 0.3 mW, with three listed misses (below); the drivers' energy against the driver bench at tt within 10 % (rail 138.3 against 138.2 pJ, flying 66.3 against 62.1 pJ a period)
+     - each term at tt against a schematic-level ngspice run within 0.3 mW, with three listed misses (below); the drivers' energy against the driver bench at tt within 10 % (rail 138.3 against 138.2 pJ a period; flying 66.3 against 56.8 pJ, a listed miss)
    * - Inductor current and V_CF swing
      - ``tests/test_stage_waveform.py``
      - a schematic-level transient of the four switches at the chosen widths, ideal gate sources with the model's duties and 100 ps dead time, at tt and both outputs; 10 of 19 figures agree within their tolerances (10 % on currents, 15 % on the swing), nine are listed misses (below)

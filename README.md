@@ -65,7 +65,7 @@ The schematic figures at tt agree with the device data (1405 and 4795 Ohm um ove
 
 `bhips_driver` drives P1 and N1 rail to rail and P2 and N2 inside the flying domain. Each switch turns on through a stack of its turn-on device and a V_DS sense device whose gate is the switch node, so it turns on once its node has moved a threshold towards its rail, and a bypass turns it on a fixed time after its partner is off when the node does not move. [doc/driver.rst](doc/driver.rst) describes the circuit, the driver bench and its results.
 
-`bhips bench driver` runs the driver with the four switch cells and C_F in ngspice (deck `benches/driver.sp`) at every corner of the specification and prints, per edge, the turn-on delay, the excursion past the rail, the diode time, the shoot-through charge and the V_DS at turn-on, and per switch the peak |V_DS|. On the schematic cells at the chosen point every corner misses, at the worst by 3.596 V of peak |V_DS| at tt and 2.4 V, or a switch that is not turned on in its window (`tests/test_driver_runs.py`). The A pair works at 1.2 V at tt and ff. The flying logic at V_CF takes 1.9 to 4.0 ns from a PWM_B edge to its gates, more than the 2.22 ns period.
+`bhips bench driver` runs the driver with the four switch cells and C_F in ngspice (deck `benches/driver.sp`) at every corner of the specification and prints, per edge, the turn-on delay, the excursion past the rail, the diode time, the shoot-through charge and the V_DS at turn-on, and per switch the peak |V_DS|. On the schematic cells at the chosen point every corner misses, with a peak |V_DS| of up to 3.659 V (tt, 2.4 V) or a switch that is not turned on in its window (`tests/test_driver_runs.py`). The A pair works at 1.2 V at tt and ff. The flying logic at V_CF takes 1.9 to 4.0 ns from a PWM_B edge to its gates, more than the 2.22 ns period.
 
 ## Use
 
