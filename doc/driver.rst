@@ -36,7 +36,7 @@ Ports
 Operation
 ---------
 
-Each PWM input is gated with EN into a request. A switch's command is its request, and the PMOS switches' commands wait a fixed minimum dead time of two inverters, because a PMOS turns on at a rising edge, where the node starts to move while the outgoing NMOS is still turning off. The commands of P2 and N2 cross into the flying domain through one latch each: two rail NMOS pull a cross-coupled pair of flying PMOS. In the flying domain the command is held low until C_F is charged far enough to drive (a diode-connected PMOS against a long NMOS, about 1 V of V_CF at tt), so P2 and N2 stay off while V_CF is too low.
+Each PWM input is gated with EN into a request. A switch's command is its request, and the PMOS switches' commands wait a fixed minimum dead time of two inverters, because a PMOS turns on at a rising edge, where the node starts to move while the outgoing NMOS is still turning off. The commands of P2 and N2 cross into the flying domain through one latch each: two rail NMOS pull a cross-coupled pair of flying PMOS. In the flying domain the command is held low until C_F is charged far enough to drive (a diode-connected PMOS against a long NMOS), so P2 and N2 stay off while V_CF is too low. With EN low at tt, N2 stays off at a V_CF of 0.9 V and is held on at 1.3 V (operating points of ``tests/test_driver.py``).
 
 A tapered chain carries each command to the last stage. The last stage has separate gates for its turn-on and turn-off devices, and the stage before them is strong in the direction that lets go and weak in the direction that takes hold, so the two never conduct together.
 
@@ -149,7 +149,7 @@ On the switch cells and C_F as signoff extracted them, at tt and 1.2 V, the peak
 
 The detector sweep at tt shows the window on the A pair: at scale 0.5 N1 turns on 141 mV and P1 228 mV past their rails, at scale 2 they turn on 119 and 88 mV before them and the A pair passes 1.37 pC of shoot-through at A falling. No scale passes at any corner, because P2 is not turned on at the B rising edge at any scale.
 
-A run with the driver's own extraction as well (``bhips bench driver --corner tt --vout 1.2``, over ten minutes a run) is not part of the tests. With an earlier keeper stand-in, whose loop rang in the 12 ns pulses of the latency run, it ended in an error: P2 did not let go within 6 ns of a PWM_B falling edge, while V_CF swung between 0.8 and 3.8 V. The driver's extraction holds the five static states of ``tests/test_driver.py`` with the same gate levels and no standing current.
+A run with the driver's own extraction as well (``bhips bench driver --corner tt --vout 1.2``) is not part of the tests; its latency run alone takes about 20 minutes. That run ends in an error at tt and 1.2 V: with no inductor current the nodes do not move, and the extracted driver never turns P2 on while PWM_B is high, where the schematic turns it on through its bypass within the 6 ns half period. The latency of P2's turn-off cannot then be taken. The cause is not found yet. The driver's extraction holds the five static states of ``tests/test_driver.py`` with the same gate levels and no standing current.
 
 Loss model
 ----------
@@ -164,7 +164,7 @@ Checks
 
    * - What
      - Test
-   * - Static gate levels in the four PWM states and with EN low, no standing current
+   * - Static gate levels in the four PWM states and with EN low, no standing current; N2 held off below the supply-good level
      - ``tests/test_driver.py``
    * - Last stage follows the switch width; the detector scale moves only the sense devices
      - ``tests/test_driver.py``

@@ -120,3 +120,15 @@ def test_schematic_matches_plan(schematic):
     cell = driver.plan(*driver.load(STAGE))
     assert len(re.findall(r"^X", text, re.MULTILINE)) == len(cell["devices"])
     assert text.splitlines()[1].split()[2:] == list(driver.PORTS)
+
+
+@pytest.mark.parametrize("vcf, on", [(0.9, False), (1.3, True)])
+def test_flying_outputs_wait_for_the_supply(schematic, tmp_path, vcf, on):
+    """With EN low N2 is held on, but only once C_F holds enough to drive it; P2 stays off."""
+    require_kit()
+    deck = render("driver_states.sp", driver=schematic, cells=ROOT / "build" / "spice", cft=vcf, cfb=0.0, sw=0.0, pwm_a=0.0, pwm_b=0.0, en=0.0)
+    output = measure.run_deck(deck, tmp_path / "run")
+    gn2, gp2 = measure.parse(output, "v(gn2)"), measure.parse(output, "v(gp2)")
+    print(f"driver: V_CF {vcf} V, GN2 {gn2:.3f} V, GP2 {gp2:.3f} V")
+    assert abs(gn2 - (vcf if on else 0.0)) < 0.05
+    assert abs(gp2 - vcf) < 0.05
