@@ -8,6 +8,7 @@ import jinja2
 
 from bhips.current import Limits
 from bhips.errors import BhipsError
+from bhips.records import read_json
 from bhips.layout import rules
 
 MIM_DEVICE_AREA_UM2 = 5625.0
@@ -34,16 +35,13 @@ class SizeError(BhipsError, ValueError):
 def read_sizes(path):
     """Cell sizes from a TOML file or from the "cells" table of build/stage.json."""
     path = Path(path)
-    if not path.is_file():
-        raise SizeError(f"{path}: no such sizes file")
     if path.suffix == ".json":
-        try:
-            data = json.loads(path.read_text())
-        except (json.JSONDecodeError, UnicodeDecodeError) as error:
-            raise SizeError(f"{path}: not valid JSON ({error})") from None
+        data = read_json(path, SizeError, "no such sizes file")
         if not isinstance(data, dict) or not isinstance(data.get("cells"), dict):
             raise SizeError(f"{path}: no cells table")
         return data["cells"]
+    if not path.is_file():
+        raise SizeError(f"{path}: no such sizes file")
     try:
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:

@@ -1,10 +1,10 @@
 # Device data reader
 import bisect
-import json
 import math
 from pathlib import Path
 
 from bhips.errors import BhipsError
+from bhips.records import read_json
 
 RON_DEVICES = ("nmos", "nmos_substrate", "pmos")
 SWITCH_DEVICES = ("nmos", "pmos")
@@ -24,12 +24,7 @@ def positive(value):
 class DeviceData:
     def __init__(self, path):
         self.path = Path(path)
-        if not self.path.is_file():
-            raise DeviceError(f"{self.path}: no such device data")
-        try:
-            data = json.loads(self.path.read_text())
-        except (json.JSONDecodeError, UnicodeDecodeError) as error:
-            raise DeviceError(f"{self.path}: not valid JSON ({error})") from None
+        data = read_json(self.path, DeviceError, "no such device data")
         if not isinstance(data, dict) or not isinstance(data.get("corners"), dict) or not data["corners"]:
             raise DeviceError(f"{self.path}: no corners section")
         self.data = {name: self._check_corner(name, corner) for name, corner in data["corners"].items()}

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from bhips.devices import DeviceData
 from bhips.errors import BhipsError
+from bhips.records import read_json
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -134,24 +135,26 @@ class Builder:
         self.add(f"{name}_p", PMOS, domain, p_um, drain, source, high, p_l)
 
     def nand(self, name, domain, inputs, output, n_um=LOGIC_N_UM * 2, p_um=LOGIC_P_UM):
-        high, low = SUPPLY[domain]
-        node = output
-        for index, signal in enumerate(inputs):
-            below = low if index == len(inputs) - 1 else f"{name}_stack{index}"
-            self.add(f"{name}_n{index}", NMOS, domain, n_um, node, signal, below)
-            node = below
-        for index, signal in enumerate(inputs):
-            self.add(f"{name}_p{index}", PMOS, domain, p_um, output, signal, high)
+        self.gate(name, domain, inputs, output, NMOS, n_um, p_um)
 
     def nor(self, name, domain, inputs, output, n_um=LOGIC_N_UM, p_um=LOGIC_P_UM * 2):
+        self.gate(name, domain, inputs, output, PMOS, n_um, p_um)
+
+    def gate(self, name, domain, inputs, output, stacked, n_um, p_um):
+        """One CMOS gate, the stacked type in series from the output to its rail and the other in parallel."""
         high, low = SUPPLY[domain]
-        node = high
+        other = PMOS if stacked == NMOS else NMOS
+        letter = {NMOS: "n", PMOS: "p"}
+        width = {NMOS: n_um, PMOS: p_um}
+        top, bottom, rail = (output, low, high) if stacked == NMOS else (high, output, low)
+        node = top
         for index, signal in enumerate(inputs):
-            below = output if index == len(inputs) - 1 else f"{name}_stack{index}"
-            self.add(f"{name}_p{index}", PMOS, domain, p_um, below, signal, node)
+            below = bottom if index == len(inputs) - 1 else f"{name}_stack{index}"
+            drain, source = (node, below) if stacked == NMOS else (below, node)
+            self.add(f"{name}_{letter[stacked]}{index}", stacked, domain, width[stacked], drain, signal, source)
             node = below
         for index, signal in enumerate(inputs):
-            self.add(f"{name}_n{index}", NMOS, domain, n_um, output, signal, low)
+            self.add(f"{name}_{letter[other]}{index}", other, domain, width[other], output, signal, rail)
 
     def chain(self, name, domain, source, drain, stages, n_last, p_last, length=None):
         """Tapered inverters, the last of the given size, each earlier one the domain's taper smaller."""
@@ -166,13 +169,7 @@ class Builder:
 
 
 def read_stage(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DriverError(f"{path}: no such stage file; run make stage")
-    try:
-        stage = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise DriverError(f"{path}: not valid JSON ({error})") from None
+    stage = read_json(path, DriverError, "no such stage file; run make stage")
     switches = stage.get("switches") if isinstance(stage, dict) else None
     if not isinstance(switches, dict) or set(switches) != set(SWITCH_KIND):
         raise DriverError(f"{path}: no switches table with P1, P2, N1 and N2")

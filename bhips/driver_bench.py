@@ -17,6 +17,7 @@ import numpy as np
 from bhips import spec as specification
 from bhips.errors import BhipsError
 from bhips.measure import NUMBER, kit_paths
+from bhips.records import read_json
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "driver.sp"
@@ -111,13 +112,7 @@ def say(message):
 # stage record
 def load_stage(path):
     """build/stage.json with its operating edges; every fault is one StageError."""
-    path = Path(path)
-    if not path.is_file():
-        raise StageError(f"{path}: no such stage record; run make stage")
-    try:
-        stage = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise StageError(f"{path}: not valid JSON ({error}); run make stage") from None
+    stage = read_json(path, StageError, "no such stage record", "; run make stage")
     if not isinstance(stage, dict):
         raise StageError(f"{path}: not a stage record; run make stage")
     try:

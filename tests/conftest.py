@@ -53,6 +53,14 @@ def hand_devices_path(tmp_path):
     return path
 
 
+def stage_record():
+    """build/stage.json as the sizing wrote it; a test that needs it fails without it."""
+    path = ROOT / "build" / "stage.json"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing; run make stage")
+    return json.loads(path.read_text())
+
+
 @pytest.fixture(scope="session")
 def spec():
     return specification.load(PA_DRIVER, root=ROOT)

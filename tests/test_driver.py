@@ -8,6 +8,7 @@ import pytest
 from bhips import driver, measure
 from bhips.layout.plan import check_plan
 
+from conftest import stage_record
 from decks import render, require_kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,9 +19,7 @@ LEVELS = {(1, 1): (3.3, 1.65, 3.3), (1, 0): (3.3, 1.65, 1.65), (0, 1): (1.65, 0.
 
 
 def stage():
-    if not STAGE.is_file():
-        pytest.fail(f"{STAGE} is missing; run make stage")
-    return json.loads(STAGE.read_text())
+    return stage_record()
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,4 @@
 # Stage waveform against ngspice
-import json
 import math
 import time
 from pathlib import Path
@@ -7,10 +6,10 @@ from pathlib import Path
 import pytest
 
 from bhips import measure, stage_model
+from conftest import stage_record
 from decks import render, require_kit
 
 ROOT = Path(__file__).resolve().parents[1]
-STAGE = ROOT / "build" / "stage.json"
 
 CORNER = "tt"
 OUTPUTS_V = (1.2, 2.4)
@@ -93,9 +92,7 @@ def toolchain():
 
 @pytest.fixture(scope="module")
 def chosen():
-    if not STAGE.is_file():
-        pytest.fail(f"{STAGE.relative_to(ROOT)} is missing; run make stage")
-    return json.loads(STAGE.read_text())
+    return stage_record()
 
 
 @pytest.fixture(scope="module")

@@ -8,7 +8,7 @@ from bhips.current import Limits
 
 from . import rules
 from .plan import PlanError, body, check_plan, device_current
-from .shapes import Canvas, boxes, pcell, place_isolbox, snap, to_dbu
+from .shapes import Canvas, boxes, comb_strips, pcell, place_isolbox, snap, to_dbu
 from .switch import draw_ring
 
 METAL3_TEXT = (30, 25)
@@ -166,15 +166,7 @@ def draw_tile(layout, plan, device, limits):
 
     # widen strips, vias along them, straps to the bars; a short strip overhangs its finger for Metal1's minimum area
     overhang = snap(max(0.0, rules.STRIP_MINIMUM_LENGTH - finger) / 2)
-    for index, centre in enumerate(centres):
-        canvas.box("Metal1", centre - rules.STRIP_METAL / 2, -overhang, centre + rules.STRIP_METAL / 2, finger + overhang)
-        if index % 2 == 0:
-            bottom, top = source_bottom, finger
-        else:
-            bottom, top = 0.0, drain_top
-        for metal in strap_metals:
-            canvas.box(metal, centre - strap / 2, bottom, centre + strap / 2, top)
-            canvas.cuts(rules.CUT_BELOW[metal], centre - rules.VIA_SIZE / 2, end, centre + rules.VIA_SIZE / 2, finger - end, rules.VIA_SIZE, rules.VIA_SPACE)
+    comb_strips(canvas, centres, finger, rules.STRIP_METAL, overhang, strap, strap_metals, source_bottom, drain_top, end)
 
     # bars
     last_right = snap(centres[-1] + strap / 2)

@@ -1,9 +1,8 @@
 # Device list plans
-import json
 import re
-from pathlib import Path
 
 from bhips.errors import BhipsError
+from bhips.records import read_json
 
 from . import rules
 
@@ -21,14 +20,7 @@ class PlanError(BhipsError, ValueError):
 
 def read_plan(path):
     """A checked device plan from a JSON file."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlanError(f"{path}: no such plan")
-    try:
-        plan = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise PlanError(f"{path}: not valid JSON ({error})") from None
-    return check_plan(plan)
+    return check_plan(read_json(path, PlanError, "no such plan"))
 
 
 def check_plan(plan):

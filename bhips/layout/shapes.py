@@ -1,6 +1,8 @@
 # Layout helpers
 import klayout.db as db
 
+from .rules import CUT_BELOW, VIA_SIZE, VIA_SPACE
+
 DBU = 0.001
 GRID = 0.005
 
@@ -111,3 +113,14 @@ def place_isolbox(layout, canvas, outer, clearance, well):
     )
     canvas.place(box, inner[0], inner[1])
     return inner
+
+
+def comb_strips(canvas, centres, finger, strip_metal, overhang, strap, metals, source_end, drain_end, via_end):
+    """Widened Metal1 strips of a multi-finger device, each with straps stacked over it and vias along
+    its finger; even strips are sources and reach down to source_end, odd ones drains up to drain_end."""
+    for index, centre in enumerate(centres):
+        canvas.box("Metal1", centre - strip_metal / 2, -overhang, centre + strip_metal / 2, finger + overhang)
+        bottom, top = (source_end, finger) if index % 2 == 0 else (0.0, drain_end)
+        for metal in metals:
+            canvas.box(metal, centre - strap / 2, bottom, centre + strap / 2, top)
+            canvas.cuts(CUT_BELOW[metal], centre - VIA_SIZE / 2, via_end, centre + VIA_SIZE / 2, finger - via_end, VIA_SIZE, VIA_SPACE)

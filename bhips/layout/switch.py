@@ -23,7 +23,7 @@ from .rules import (
     VIA_SPACE,
     WELL_MARGIN,
 )
-from .shapes import Canvas, boxes, pcell, place_isolbox, snap
+from .shapes import Canvas, boxes, comb_strips, pcell, place_isolbox, snap
 
 
 def draw_switch(layout, cell, plan):
@@ -61,16 +61,8 @@ def draw_switch(layout, cell, plan):
     right = snap(strips[-1].center().x + strap / 2)
 
     # widen strips and stack straps with vias along them
-    for index, strip in enumerate(strips):
-        centre = strip.center().x
-        canvas.box("Metal1", centre - SOURCE_DRAIN_METAL / 2, 0.0, centre + SOURCE_DRAIN_METAL / 2, finger_width)
-        if index % 2 == 0:
-            bottom, top = source_top, finger_width
-        else:
-            bottom, top = 0.0, drain_bottom
-        for metal in metals:
-            canvas.box(metal, centre - strap / 2, bottom, centre + strap / 2, top)
-            canvas.cuts(CUT_BELOW[metal], centre - VIA_SIZE / 2, VIA_END, centre + VIA_SIZE / 2, finger_width - VIA_END, VIA_SIZE, VIA_SPACE)
+    centres = [strip.center().x for strip in strips]
+    comb_strips(canvas, centres, finger_width, SOURCE_DRAIN_METAL, 0.0, strap, metals, source_top, drain_bottom, VIA_END)
 
     # drain and source buses on every metal up to TopMetal1
     for bottom, top in ((drain_bottom, drain_top), (source_bottom, source_top)):
