@@ -11,6 +11,8 @@ def layout_command(arguments):
     if arguments.sizes.endswith(".json"):
         from bhips import driver
         driver.write_views(arguments.sizes, arguments.build)
+        from bhips import divider
+        divider.write_views(arguments.sizes, arguments.build)
     return 0
 
 

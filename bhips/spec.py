@@ -47,7 +47,11 @@ SCHEMA = {
     "parasitics": {"well_ff_per_um2": NONNEGATIVE},
     "area": {"other_um2": NONNEGATIVE},
     "sweep": {"f_min_mhz": POSITIVE, "f_max_mhz": POSITIVE, "f_step_mhz": POSITIVE},
+    "divider": {"units": POSITIVE, "unit_w_um": POSITIVE, "idd_ua": POSITIVE, "ratio_margin_pct": NONNEGATIVE, "load_pf": POSITIVE},
 }
+
+# sections that only some designs hold; the code that reads one fails without it
+OPTIONAL_SECTIONS = {"divider"}
 
 FLYING_SUPPLIES = ("inductor", "keeper")
 
@@ -154,6 +158,8 @@ def load(path, root=None):
         raise SpecError(f"{path}: unknown section [{sorted(unknown)[0]}]")
     for section, keys in SCHEMA.items():
         if section not in data:
+            if section in OPTIONAL_SECTIONS:
+                continue
             raise SpecError(f"{path}: missing section [{section}]")
         if not isinstance(data[section], dict):
             raise SpecError(f"{path}: [{section}] must be a table")
@@ -182,6 +188,8 @@ def load(path, root=None):
         raise SpecError(f"{path}: sweep.f_max_mhz is below sweep.f_min_mhz")
     if data["flying_capacitor"]["mim_budget_um2"] > KIT_MIM_BUDGET_UM2:
         raise SpecError(f"{path}: a MIM budget of {data['flying_capacitor']['mim_budget_um2']} um2 contradicts the kit's limit of {KIT_MIM_BUDGET_UM2} um2")
+    if "divider" in data and (isinstance(data["divider"]["units"], float) or data["divider"]["units"] % 2):
+        raise SpecError(f"{path}: divider.units must be an even whole number, not {data['divider']['units']}")
     if data["flying_capacitor"]["unit_um"] ** 2 > 5625.0:
         raise SpecError(f"{path}: a {data['flying_capacitor']['unit_um']} um unit is over the 5625 um2 of one MIM device")
 

@@ -321,8 +321,8 @@ def test_area_estimate_against_drawn_cells():
         layout.read(str(gds))
         box = layout.top_cell().dbbox()
         drawn = box.width() * box.height()
-        if plan["kind"] == "devices":
-            # the driver's area is held by the specification's other area, not estimated per um
+        if plan["kind"] in ("devices", "divider"):
+            # the driver's, divider's and pre-charge's areas are held by the specification's other area, not estimated per um
             print(f"{plan['cell']}: drawn {drawn:.1f} um2, counted in [area] other_um2")
             continue
         if plan["kind"] == "switch":

@@ -65,6 +65,16 @@ BAD = [
     ("row not in the limits", '"stage_area"]', '"stage_area", "noise"]', "is not in"),
     ("row the sizing cannot predict", '"stage_area"]', '"stage_area", "pad_voltage"]', "not one the stage sizing predicts"),
     ("missing limits file", 'file = "signoff/bhips.limits.toml"', 'file = "signoff/none.limits.toml"', "no such limits file"),
+    ("zero divider units", "units = 24", "units = 0", "divider.units must be positive"),
+    ("odd divider units", "units = 24", "units = 23", "divider.units must be an even whole number"),
+    ("fractional divider units", "units = 24", "units = 24.0", "divider.units must be an even whole number"),
+    ("zero divider unit width", "unit_w_um = 1.3", "unit_w_um = 0.0", "divider.unit_w_um must be positive"),
+    ("zero divider current", "idd_ua = 8.5", "idd_ua = 0.0", "divider.idd_ua must be positive"),
+    ("negative divider ratio margin", "ratio_margin_pct = 0.1", "ratio_margin_pct = -0.1", "divider.ratio_margin_pct must not be negative"),
+    ("zero divider load", "load_pf = 1.0", "load_pf = 0.0", "divider.load_pf must be positive"),
+    ("text for the divider load", "load_pf = 1.0", 'load_pf = "1 pF"', "divider.load_pf must be a number"),
+    ("missing divider key", "load_pf = 1.0\n", "\n", "missing key divider.load_pf"),
+    ("unknown divider key", "load_pf = 1.0", "load_pf = 1.0\nload_typo = 1.0", "unknown key divider.load_typo"),
 ]
 
 

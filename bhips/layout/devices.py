@@ -7,7 +7,7 @@ import klayout.db as db
 from bhips.current import Limits
 
 from . import rules
-from .plan import PlanError, body, check_plan, device_current
+from .plan import PlanError, body, check_plan, device_current, segments
 from .shapes import Canvas, boxes, comb_strips, pcell, place_isolbox, snap, to_dbu
 from .switch import draw_ring
 
@@ -57,6 +57,7 @@ class Group:
     body: str
     isolation: str = ""
     left: float = 0.0
+    resistors: bool = False
 
     @property
     def margin(self):
@@ -64,6 +65,8 @@ class Group:
             return rules.WELL_MARGIN
         if self.isolation:
             return rules.ISOLATION_CLEARANCE + rules.ISOLATION_WELL
+        if self.resistors:
+            return rules.IMPLANT_MARGIN
         return max(rules.IMPLANT_MARGIN, rules.OXIDE_MARGIN)
 
     @property
@@ -214,6 +217,74 @@ def draw_tile(layout, plan, device, limits):
     )
 
 
+def draw_resistor_tile(layout, plan, device, limits):
+    """Straight segments side by side, joined in series by Metal1 jumpers at alternate ends; plus on the first segment's
+    near end, minus on the last one's near end or, for an odd count, beside its far end."""
+    name = device["name"]
+    count = device["segments"]
+    width = device["w_um"]
+    cell = layout.create_cell(f"tile_{name}")
+    canvas = Canvas(layout, cell)
+    segment = pcell(layout, rules.RESISTOR_KINDS[device["device"]], w=f"{width:.3f}u", l=f"{device['l_um']:.3f}u", b=0)
+    pitch = snap(width + rules.RESISTOR_SPACE)
+    for index in range(count):
+        canvas.place(segment, index * pitch)
+
+    # contact heads of the PCell, the far one below the body and the near one above it
+    heads = sorted(boxes(layout, segment, "Metal1"), key=lambda box: box.bottom)
+    if len(heads) != 2:
+        raise PlanError(f"{name}: the rppd PCell drew {len(heads)} Metal1 heads, not 2")
+    far, near = heads
+    current = device_current(plan, device)
+    height = wire_width(limits, "Metal1", current, snap(near.height()))
+
+    def outward(head, grown):
+        """A head's Metal1 grown away from the body to the given height."""
+        if head is near:
+            return snap(head.bottom), snap(head.bottom + grown)
+        return snap(head.top - grown), snap(head.top)
+
+    # jumpers, the first at the far end, each labelled with its inner net so the extracted netlist keeps the name
+    for index, joined in enumerate(segments(device)[:-1]):
+        head = far if index % 2 == 0 else near
+        bottom, top = outward(head, height)
+        left, right = snap(index * pitch + head.left), snap((index + 1) * pitch + head.right)
+        canvas.box("Metal1", left, bottom, right, top)
+        canvas.label("Metal1.text", joined["minus"], snap((left + right) / 2), snap((bottom + top) / 2))
+
+    # pins, each on a Metal1 landing that holds the Via1 cuts for its current
+    pin_width = wire_width(limits, "Metal2", current, rules.LIGHT_WIRE)
+    columns = rules.cuts_in_row(pin_width, rules.VIA_SIZE, rules.VIA_SPACE)
+    rows = max(1, math.ceil(math.ceil(current / limits.cut_ma("Via1") - 1e-9) / columns))
+    landing = max(height, snap(rows * (rules.VIA_SIZE + rules.VIA_SPACE) - rules.VIA_SPACE + (near.height() - rules.VIA_SIZE)))
+
+    def pin(net, head, offset, left):
+        right = snap(left + pin_width)
+        bottom, top = outward(head, landing)
+        canvas.box("Metal1", min(left, offset + head.left), bottom, max(right, offset + head.right), top)
+        cuts = canvas.cuts("Via1", left, bottom, right, top, rules.VIA_SIZE, rules.VIA_SPACE)
+        if limits.cut_ma("Via1", cuts) < current - 1e-9:
+            raise PlanError(f"{name}: {cuts} Via1 cuts on its {net} pin carry under {current:.2f} mA")
+        return Pin(net, left, right, bottom, current)
+
+    last = snap((count - 1) * pitch)
+    pins = [pin(device["plus"], near, 0.0, snap((width - pin_width) / 2))]
+    if count % 2 == 0:
+        pins.append(pin(device["minus"], near, last, snap(last + (width - pin_width) / 2)))
+    else:
+        pins.append(pin(device["minus"], far, last, snap(last + far.right + rules.WIRE_SPACE)))
+    outline = segment.dbbox()
+    return Tile(
+        name=name,
+        cell=cell,
+        left=snap(outline.left),
+        right=snap(max(last + outline.right, pins[-1].right)),
+        bottom=snap(min(outline.bottom, outward(far, landing)[0])),
+        top=snap(max(outline.top, outward(near, landing)[1])),
+        pins=pins,
+    )
+
+
 class Row:
     """Depth away from the channel to y; the bottom row hangs below base, the top row stands above it."""
 
@@ -233,24 +304,28 @@ def make_groups(layout, plan, limits):
     domains = plan["domains"]
     columns = []
     for domain in domains:
-        column = {}
-        for row, kind in (("bottom", "sg13_hv_nmos"), ("top", "sg13_hv_pmos")):
-            devices = [device for device in plan["devices"] if device["domain"] == domain and device["device"] == kind]
+        column = []
+        for row, kinds in (("bottom", {"sg13_hv_nmos"}), ("bottom", set(rules.RESISTOR_KINDS)), ("top", {"sg13_hv_pmos"})):
+            devices = [device for device in plan["devices"] if device["domain"] == domain and device["device"] in kinds]
             if not devices:
                 continue
-            tiles = [draw_tile(layout, plan, device, limits) for device in devices]
+            resistors = devices[0]["device"] in rules.RESISTOR_KINDS
+            drawer = draw_resistor_tile if resistors else draw_tile
+            tiles = [drawer(layout, plan, device, limits) for device in devices]
             isolation = domains[domain].get("isolation", "") if row == "bottom" else ""
-            column[row] = Group(domain, row, tiles, body(devices[0], domains), isolation)
+            column.append(Group(domain, row, tiles, body(devices[0], domains), isolation, resistors=resistors))
         if column:
             columns.append(column)
 
-    # columns left to right, each group flush with its column's left edge
+    # columns left to right; in a row, a column's groups side by side from its left edge
     left = 0.0
     for column in columns:
-        for group in column.values():
-            group.left = left
-        left = snap(left + max(group.outer_width for group in column.values()) + rules.DOMAIN_GAP)
-    return [group for column in columns for group in column.values()]
+        ends = {}
+        for group in column:
+            group.left = ends.get(group.row, left)
+            ends[group.row] = snap(group.left + group.outer_width + rules.DOMAIN_GAP)
+        left = max(ends.values())
+    return [group for column in columns for group in column]
 
 
 def group_pins(group):
@@ -291,7 +366,8 @@ def draw_group(layout, canvas, group, row):
     inner_right = snap(group.ring_left + rules.RING_WIDTH + group.inner_width)
     outer = row.box(group.ring_left, -rules.RING_CLEARANCE - rules.RING_WIDTH, inner_right + rules.RING_WIDTH, group.depth + rules.RING_WIDTH)
     draw_ring(canvas, outer, p_type=(group.row == "bottom"))
-    canvas.box("ThickGateOx", outer[0] - rules.OXIDE_MARGIN, outer[1] - rules.OXIDE_MARGIN, outer[2] + rules.OXIDE_MARGIN, outer[3] + rules.OXIDE_MARGIN)
+    if not group.resistors:
+        canvas.box("ThickGateOx", outer[0] - rules.OXIDE_MARGIN, outer[1] - rules.OXIDE_MARGIN, outer[2] + rules.OXIDE_MARGIN, outer[3] + rules.OXIDE_MARGIN)
     if group.row == "top":
         canvas.box("NWell", outer[0] - rules.WELL_MARGIN, outer[1] - rules.WELL_MARGIN, outer[2] + rules.WELL_MARGIN, outer[3] + rules.WELL_MARGIN)
 

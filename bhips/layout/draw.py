@@ -9,9 +9,10 @@ import klayout.db as db  # noqa: E402
 
 from bhips.layout.capacitor import draw_capacitor  # noqa: E402
 from bhips.layout.devices import draw_devices  # noqa: E402
+from bhips.layout.resistor import draw_divider  # noqa: E402
 from bhips.layout.switch import draw_switch  # noqa: E402
 
-DRAWERS = {"switch": draw_switch, "capacitor": draw_capacitor, "devices": draw_devices}
+DRAWERS = {"switch": draw_switch, "capacitor": draw_capacitor, "devices": draw_devices, "divider": draw_divider}
 
 
 def read(plan_path):

@@ -6,7 +6,8 @@ from pathlib import Path
 import jinja2
 
 from bhips.errors import BhipsError
-from bhips.layout.plan import body, read_plan
+from bhips.layout import rules
+from bhips.layout.plan import body, read_plan, segments
 
 
 def schematic(plan, source):
@@ -15,10 +16,12 @@ def schematic(plan, source):
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    devices = [
-        {**device, "body": body(device, plan["domains"]), "w_um": round(device["w_um"], 3), "l_um": round(device["l_um"], 3)}
-        for device in plan["devices"]
-    ]
+    devices = []
+    for device in plan["devices"]:
+        entry = {**device, "body": body(device, plan["domains"]), "w_um": round(device["w_um"], 3), "l_um": round(device["l_um"], 3)}
+        if device["device"] in rules.RESISTOR_KINDS:
+            entry["chain"] = segments(device)
+        devices.append(entry)
     return environment.get_template("devices.spice.j2").render(plan=plan, devices=devices, source=source)
 
 

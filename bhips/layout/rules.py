@@ -72,3 +72,15 @@ ROW_GAP = 4.00
 DOMAIN_GAP = 4.00
 ISOLATION_RING_CENTRE = 0.54
 ISOLATION_PAD = 0.39
+
+# Resistors of a device list cell
+RESISTOR_KINDS = {"rppd": "rppd"}
+RESISTOR_MINIMUM_WIDTH = 0.50
+RESISTOR_MINIMUM_LENGTH = 0.50
+# Longer resistors are split into segments, so a row stays short.
+RESISTOR_MAXIMUM_LENGTH = 100.0
+MAXIMUM_SEGMENTS = 100
+# Poly gap between segments; their pSD, SalBlock and EXTBlock then overlap and leave no notch (EXTB.b, Sal.b).
+RESISTOR_SPACE = 0.30
+# The kit's ipspec for rppd, 1.2e3 A/m of width.
+RESISTOR_MA_PER_UM = 1.2

@@ -88,3 +88,16 @@ other_um2 = 210000.0
 f_min_mhz = 100.0
 f_max_mhz = 1000.0
 f_step_mhz = 50.0
+
+# VDD/2 reference of rppd units, two equal legs in a common-centroid array
+[divider]
+# units in each leg, an even count for the two rows
+units = 24
+# wide enough that the kit's mismatch puts the 3 sigma ratio error near half the locked limit
+unit_w_um = 1.3
+# current aimed at in the worst corner, under board.divider_ua
+idd_ua = 8.5
+# distance kept from the locked divider_ratio limit
+ratio_margin_pct = 0.1
+# VREF load, the keeper buffer's and the later sensor's inputs with their wiring
+load_pf = 1.0
