@@ -1,5 +1,4 @@
 # Reference divider plan
-import json
 import math
 from pathlib import Path
 
@@ -9,7 +8,7 @@ from bhips import spec as specification
 from bhips.devices import DeviceData
 from bhips.driver import device_path
 from bhips.errors import BhipsError
-from bhips.records import read_json
+from bhips.records import read_json, write_cell_views
 
 CELL = "bhips_divider"
 PORTS = ("VDD", "VSS", "VREF")
@@ -182,12 +181,6 @@ def schematic(cell, source):
 def write_views(stage_path, build):
     """Plan and schematic of the divider in the build folder."""
     cell = plan(stage_path)
-    views = {
-        Path(build, "layout", f"{CELL}.json"): json.dumps(cell, indent=2) + "\n",
-        Path(build, "spice", f"{CELL}.spice"): schematic(cell, stage_path),
-    }
-    for path, text in views.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    print(f"layout: {CELL} -> {', '.join(map(str, views))}")
+    paths = write_cell_views(cell, build, schematic(cell, stage_path))
+    print(f"layout: {CELL} -> {', '.join(map(str, paths))}")
     return cell

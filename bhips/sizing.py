@@ -482,6 +482,7 @@ def stage_record(spec, devices_path, point, missed, command):
             "vcf_high_v": round(operation.vcf_high_v, 4),
             "vds_peak_v": round(operation.vds_peak_v, 4),
             "reversal_ok": operation.reversal_ok,
+            "flying_draw_ma": round(operation.flying_draw_a * 1e3, 3),
             "efficiency_pct": round(100 * operation.efficiency, 3),
             "edges": [edge_entry(edge) for edge in operation.edges],
             "losses_mw": {term: round(operation.losses_w[term] * 1e3, 4) for term in LOSS_TERMS},

@@ -48,10 +48,21 @@ SCHEMA = {
     "area": {"other_um2": NONNEGATIVE},
     "sweep": {"f_min_mhz": POSITIVE, "f_max_mhz": POSITIVE, "f_step_mhz": POSITIVE},
     "divider": {"units": POSITIVE, "unit_w_um": POSITIVE, "idd_ua": POSITIVE, "ratio_margin_pct": NONNEGATIVE, "load_pf": POSITIVE},
+    "precharge": {"ramp_us": POSITIVE, "error_pct": POSITIVE, "tau_share": FRACTION, "resistor_w_um": POSITIVE, "switch_share": FRACTION},
+    "keeper": {
+        "bias_ua": POSITIVE,
+        "bias_vgs_v": POSITIVE,
+        "mirror_ratio": POSITIVE,
+        "clamp_margin": NONNEGATIVE,
+        "sense_kohm": POSITIVE,
+        "sense_switch_um": POSITIVE,
+        "hold_mv": POSITIVE,
+        "standing_ua": NONNEGATIVE,
+    },
 }
 
 # sections that only some designs hold; the code that reads one fails without it
-OPTIONAL_SECTIONS = {"divider"}
+OPTIONAL_SECTIONS = {"divider", "precharge", "keeper"}
 
 FLYING_SUPPLIES = ("inductor", "keeper")
 

@@ -98,6 +98,7 @@ class Operation:
     vcf_low_v: float
     vds_peak_v: float
     reversal_ok: bool
+    flying_draw_a: float = 0.0
     channel_ohm: dict = field(default_factory=dict)
     losses_w: dict = field(default_factory=dict)
     output_w: float = 0.0
@@ -470,8 +471,9 @@ def operate(spec, devices, design, corner, vout):
     losses["bond_wire"] = bond * (supply ** 2 + (load - supply) ** 2)
     losses["divider"] = stage.vdd * spec["board"]["divider_ua"] * 1e-6
     if stage.keeper:
-        # the keeper's current runs from VDD into CFT and out of CFB to VSS
-        losses["keeper"] = stage.flying_charge_c * frequency * (stage.vdd - stage.vcf)
+        # the keeper's current runs from VDD into CFT and out of CFB to VSS, and its own bias from VDD
+        keeper = spec.data.get("keeper", {})
+        losses["keeper"] = stage.flying_charge_c * frequency * (stage.vdd - stage.vcf) + stage.vdd * keeper.get("standing_ua", 0.0) * 1e-6
 
     return Operation(
         corner=corner,
@@ -491,6 +493,7 @@ def operate(spec, devices, design, corner, vout):
         vcf_low_v=vcf_low,
         vds_peak_v=vds_peak,
         reversal_ok=reversal_ok,
+        flying_draw_a=stage.flying_charge_c * stage.design.frequency_hz,
         channel_ohm=dict(stage.channel),
         losses_w=losses,
         output_w=vout * load,

@@ -150,4 +150,4 @@ The sign-off figures come from ``signoff run signoff/bhips.toml --only drc,lvs,p
      - 0.3406 us
      - tests/test_divider.py, test_settling_against_hand_estimate
 
-Every sampled 3 sigma lies within a factor of 1.5 of the hand estimate, and every current within 1 % of it. Without mismatch the extracted divider sits 0.0027 % above one half at tt. With the wiring resistors of that netlist set to 1 mOhm by hand it sits at -0.0003 %, so the offset comes from the wiring that is left unequal between the legs. The divider_ratio row judges the 3 sigma about the mean, so such an offset does not count against it.
+Every sampled 3 sigma lies within a factor of 1.5 of the hand estimate, and every current within 1 % of it. Without mismatch the extracted divider sits 0.0027 % above one half at tt. With the wiring resistors of that netlist set to 1 mOhm in a scratch run it sits at -0.0003 %, so the offset comes from the wiring that is left unequal between the legs. The divider_ratio row judges the 3 sigma about the mean, so such an offset does not count against it.

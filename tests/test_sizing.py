@@ -348,8 +348,9 @@ def test_keeper_term_by_hand(devices):
     operation = operate(loaded, devices, design, "tt", 1.2)
     vcf = 3.3 / 2
     charge = sum(devices.gate_charge_fc_um("tt", kind, vcf) * 1e-15 * width for kind, width in (("pmos", 4300.0), ("nmos", 1920.0)))
-    hand = charge * (1 + loaded["drive"]["flying_overhead_fraction"]) * 300e6 * (3.3 - vcf)
-    print(f"keeper: model {operation.losses_w['keeper'] * 1e3:.4f} mW, hand {hand * 1e3:.4f} mW")
+    standing = loaded["keeper"]["standing_ua"] * 1e-6
+    hand = charge * (1 + loaded["drive"]["flying_overhead_fraction"]) * 300e6 * (3.3 - vcf) + 3.3 * standing
+    print(f"keeper: model {operation.losses_w['keeper'] * 1e3:.4f} mW, hand {hand * 1e3:.4f} mW with {standing * 1e6:g} uA of its own bias")
     assert operation.losses_w["keeper"] == pytest.approx(hand, rel=1e-6)
 
 

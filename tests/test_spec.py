@@ -75,6 +75,21 @@ BAD = [
     ("text for the divider load", "load_pf = 1.0", 'load_pf = "1 pF"', "divider.load_pf must be a number"),
     ("missing divider key", "load_pf = 1.0\n", "\n", "missing key divider.load_pf"),
     ("unknown divider key", "load_pf = 1.0", "load_pf = 1.0\nload_typo = 1.0", "unknown key divider.load_typo"),
+    ("zero pre-charge ramp", "ramp_us = 100.0", "ramp_us = 0.0", "precharge.ramp_us must be positive"),
+    ("zero pre-charge error", "error_pct = 1.0", "error_pct = 0.0", "precharge.error_pct must be positive"),
+    ("pre-charge share over one", "tau_share = 0.5", "tau_share = 1.5", "precharge.tau_share must lie in"),
+    ("zero pre-charge resistor width", "resistor_w_um = 2.0", "resistor_w_um = 0.0", "precharge.resistor_w_um must be positive"),
+    ("negative switch share", "switch_share = 0.05", "switch_share = -0.05", "precharge.switch_share must lie in"),
+    ("missing pre-charge key", "switch_share = 0.05\n", "\n", "missing key precharge.switch_share"),
+    ("zero keeper bias", "bias_ua = 10.0", "bias_ua = 0.0", "keeper.bias_ua must be positive"),
+    ("text for the keeper bias diode", "bias_vgs_v = 1.04", 'bias_vgs_v = "1.04 V"', "keeper.bias_vgs_v must be a number"),
+    ("zero keeper mirror ratio", "mirror_ratio = 100", "mirror_ratio = 0", "keeper.mirror_ratio must be positive"),
+    ("negative clamp margin", "clamp_margin = 0.35", "clamp_margin = -0.35", "keeper.clamp_margin must not be negative"),
+    ("zero sense resistor", "sense_kohm = 60.0", "sense_kohm = 0.0", "keeper.sense_kohm must be positive"),
+    ("zero sense switch", "sense_switch_um = 20.0", "sense_switch_um = 0.0", "keeper.sense_switch_um must be positive"),
+    ("zero hold", "hold_mv = 100.0", "hold_mv = 0.0", "keeper.hold_mv must be positive"),
+    ("negative standing draw", "standing_ua = 727.0", "standing_ua = -727.0", "keeper.standing_ua must not be negative"),
+    ("unknown keeper key", "standing_ua = 727.0", "standing_ua = 727.0\nstanding_typo = 1.0", "unknown key keeper.standing_typo"),
 ]
 
 

@@ -6,7 +6,7 @@ from bhips.records import read_json
 
 from . import rules
 
-PLAN_KEYS = {"cell", "kind", "ports", "domains", "devices", "net_current_ma"}
+PLAN_KEYS = {"cell", "kind", "ports", "domains", "devices", "net_current_ma", "predicted"}
 DOMAIN_KEYS = {"nmos_body", "pmos_body", "isolation"}
 DEVICE_KEYS = {"name", "device", "domain", "w_um", "l_um", "fingers", "drain", "gate", "source"}
 RESISTOR_KEYS = {"name", "device", "domain", "w_um", "l_um", "segments", "plus", "minus"}
@@ -224,9 +224,12 @@ def device_current(plan, device):
     """RMS current through a device's channel or resistor body: no more than the lighter of its two ends' nets, nor than
     it can drive or the kit lets a resistor carry.
 
-    A net that net_current_ma does not list counts as light, so a device with one light end gets minimum wires.
+    A net that net_current_ma does not list counts as light, so a device with one light end gets minimum wires. A MOS
+    capacitor, with drain and source on one net, carries no channel current.
     """
     currents = plan.get("net_current_ma", {})
+    if device["device"] not in rules.RESISTOR_KINDS and device["drain"] == device["source"]:
+        return 0.0
     if device["device"] in rules.RESISTOR_KINDS:
         ends, most = RESISTOR_TERMINALS, device["w_um"] * rules.RESISTOR_MA_PER_UM
     else:

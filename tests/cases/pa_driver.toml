@@ -79,10 +79,11 @@ decoupling_nf = 2.0
 well_ff_per_um2 = 0.070
 
 [area]
-# bhips_driver as drawn at the chosen point (148,430 um2 in signoff's figures), and 60,000 um2
-# for the divider, the pre-charge and the routing until they are drawn. The 2 nF of decoupling
-# is not counted; at the hv MOS capacitor's 1.3 fF/um2 it alone would take 1.5 mm2.
-other_um2 = 210000.0
+# The drawn cells at the chosen point in signoff's figures (bhips_driver 148,430 um2, bhips_divider
+# 6,829 um2, bhips_precharge 54,110 um2), and 20,000 um2 for the routing until it is drawn. The 2 nF
+# of decoupling is not counted. At the hv NMOS capacitor's 4.3 fF/um2 (tests/test_precharge.py) it
+# would take about 0.47 mm2.
+other_um2 = 230000.0
 
 [sweep]
 f_min_mhz = 100.0
@@ -101,3 +102,28 @@ idd_ua = 8.5
 ratio_margin_pct = 0.1
 # VREF load, the keeper buffer's and the later sensor's inputs with their wiring
 load_pf = 1.0
+
+[precharge]
+# supply ramp with EN low, and how far V_CF may trail VDD/2 at its end
+ramp_us = 100.0
+error_pct = 1.0
+# share of that lag the pre-charge's time constant may take, the rest is left to mismatch
+tau_share = 0.5
+resistor_w_um = 2.0
+# switch on-resistance against the pre-charge resistor
+switch_share = 0.05
+
+[keeper]
+# bias from an rppd into an NMOS diode, about 1.04 V at tt
+bias_ua = 10.0
+bias_vgs_v = 1.04
+# output device over its mirror's diode
+mirror_ratio = 100
+# clamp above the inner drivers' worst-corner draw
+clamp_margin = 0.35
+sense_kohm = 60.0
+sense_switch_um = 20.0
+# V_CF held this close to VREF while the drivers switch
+hold_mv = 100.0
+# the keeper's own draw from VDD while it returns 18 mA, an operating point of the schematic at tt
+standing_ua = 727.0

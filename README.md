@@ -10,20 +10,20 @@ The chosen point, from `make stage`:
 
 | f_sw | C_F | L | P1 | P2 | N1 | N2 | Estimated stage area |
 |---|---|---|---|---|---|---|---|
-| 450 MHz | 31 units of 75 x 75 um | 2.12 nH | 1440 um | 3920 um | 500 um | 1960 um | 415,616 um2 |
+| 450 MHz | 31 units of 75 x 75 um | 2.12 nH | 1440 um | 3920 um | 500 um | 1960 um | 435,616 um2 |
 
 | Row | Limit | Worst predicted figure | Where |
 |---|---|---|---|
-| efficiency | at least 80 % | 17.2 %, missed | ff, 1.2 V |
+| efficiency | at least 80 % | 17.0 %, missed | ff, 1.2 V |
 | cf_ripple | at most 300 mV | 248 mV | ff, 1.2 V |
 | vds_peak | at most 2.2 V | 2.106 V | ff, 1.2 V |
-| stage_area | at most 1.2 mm2 | 0.416 mm2 | |
+| stage_area | at most 1.2 mm2 | 0.436 mm2 | |
 
-The efficiency row is predicted out of reach, and the sizing names it as missed and exits 0. The predicted efficiency at tt is 19.7 % at 1.2 V and 29.6 % at 2.4 V. Most of the loss is the drivers, whose measured energy is 2.6 (rail) and 1.6 (flying) times the switches' gate energy again, the gate charge at 450 MHz and the keeper. The flying drivers' charge steps V_CF at every B edge, which pushes the ripple row, and with it f_sw, up from 300 MHz. [doc/sizing.rst](doc/sizing.rst) gives the breakdown.
+The efficiency row is predicted out of reach, and the sizing names it as missed and exits 0. The predicted efficiency at tt is 19.5 % at 1.2 V and 29.3 % at 2.4 V. Most of the loss is the drivers, whose measured energy is 2.6 (rail) and 1.6 (flying) times the switches' gate energy again, the gate charge at 450 MHz and the keeper, which takes 32.3 mW at tt with its own 2.4 mW of bias. The flying drivers' charge steps V_CF at every B edge, which pushes the ripple row, and with it f_sw, up from 300 MHz. [doc/sizing.rst](doc/sizing.rst) gives the breakdown.
 
 ## Cells
 
-The cells are the central devices of the stage and their gate driver, all sized from `build/stage.json`.
+The cells are the central devices of the stage, their gate driver, the reference divider and the pre-charge with its keeper, all sized from `build/stage.json`.
 
 | Cell | Contents | Ports |
 |---|---|---|
@@ -33,6 +33,8 @@ The cells are the central devices of the stage and their gate driver, all sized 
 | bhips_nsw_iso | N2, 196 fingers of 10 um in an isolated p-well (the kit's isolbox) | D, G, S, B (p-well), ISO (isolation well) |
 | bhips_cf | C_F, 31 cap_cmim units of 75 x 75 um (174,375 um2 of MIM) | CFT (top plates), CFB (bottom plates) |
 | bhips_driver | Gate driver of the four switches, 196 hv devices, 945 x 157 um ([doc/driver.rst](doc/driver.rst)) | PWM_A, PWM_B, EN, SW, CFT, CFB, GP1, GN1, GP2, GN2, VDD, VSS |
+| bhips_divider | VDD/2 reference, 48 rppd units of 1.3 x 47.91 um in a common-centroid array with dummies on every edge, 63.6 x 107.3 um ([doc/divider.rst](doc/divider.rst)) | VDD, VSS, VREF |
+| bhips_precharge | Pre-charge of C_F to VDD/2 with EN low, and the closed-loop keeper of the flying domain, 58 devices, 236.4 x 228.9 um ([doc/precharge.rst](doc/precharge.rst)) | VDD, VSS, EN, KEEP, VREF, CFT, CFB |
 
 P2 has a cell of its own because its width optimum at the flying-domain drive is more than twice P1's. Drain and source are combed out to a bus each, and the gate is joined by a poly bar under the fingers with a Metal1 strap. The ring is labelled with its net on Metal1, and the drain and source buses are labelled on TopMetal1.
 
