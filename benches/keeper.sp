@@ -73,6 +73,9 @@ let vcf = v(cft) - v(cfb)
 meas tran vcf_held avg vcf from=63.8n to=86n
 meas tran vref_held avg v(vref) from=63.8n to=86n
 meas tran driver_draw avg i(vdriver_cft) from=63.8n to=86n
+meas tran vcf_low_v min vcf from=2n to=86n
+let p1_vds = v(vdd) - v(cft)
+meas tran p1_switching_v max p1_vds from=2n to=86n
 let driver_draw_ma = driver_draw * 1e3
 print driver_draw_ma
 * a hold while the inner drivers draw under half the stage record's charge proves nothing, so it is void

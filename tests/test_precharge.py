@@ -250,3 +250,38 @@ print density_ff_um2
     density = measure.parse(measure.run_deck(deck, tmp_path / "run"), "density_ff_um2")
     print(f"{density:.3f} fF/um2, against the 4.3 fF/um2 that the area note and the compensation capacitor take")
     assert density == pytest.approx(4.3, rel=0.05)
+
+
+def test_standing_draw_against_the_specification(cell, tmp_path, spec):
+    require_kit()
+    schematic = tmp_path / "bhips_precharge.spice"
+    schematic.write_text(netlist.schematic(cell, "test"))
+    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    print("tt operating point: the keeper on, EN high and 18 mA drawn from CFT into C_F's place, CFB at VSS")
+    deck = f"""* keeper standing draw
+.lib {models}/cornerMOShv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.include {schematic}
+.temp 27
+Vdd vdd 0 3.3
+Vref vref 0 1.65
+Ccf cft 0 262p
+Idraw cft 0 18m
+Xcell vdd 0 vdd vdd vref cft 0 bhips_precharge
+.control
+set numdgt=8
+op
+let standing_ua = (abs(i(vdd)) - 18m) * 1e6
+let held_mv = (v(cft) - 1.65) * 1e3
+print standing_ua
+print held_mv
+.endc
+.end
+"""
+    output = measure.run_deck(deck, tmp_path / "run")
+    standing = measure.parse(output, "standing_ua")
+    held = measure.parse(output, "held_mv")
+    configured = spec["keeper"]["standing_ua"]
+    print(f"standing draw {standing:.1f} uA against keeper.standing_ua = {configured} uA; V_CF {held:.1f} mV from VREF at 18 mA")
+    assert standing == pytest.approx(configured, rel=0.05)
+    assert abs(held) < spec["keeper"]["hold_mv"]

@@ -69,6 +69,36 @@ The schematic figures at tt agree with the device data (1405 and 4795 Ohm um ove
 
 `bhips bench driver` runs the driver with the four switch cells and C_F in ngspice (deck `benches/driver.sp`) at every corner of the specification and prints, per edge, the turn-on delay, the excursion past the rail, the diode time, the shoot-through charge and the V_DS at turn-on, and per switch the peak |V_DS|. On the schematic cells at the chosen point every corner misses, with a peak |V_DS| of up to 3.659 V (tt, 2.4 V) or a switch that is not turned on in its window (`tests/test_driver_runs.py`). The A pair works at 1.2 V at tt and ff. The flying logic at V_CF takes 1.9 to 4.0 ns from a PWM_B edge to its gates, more than the 2.22 ns period.
 
+## Reference divider
+
+`bhips_divider` gives VREF = VDD/2 from two legs of 24 rppd units each, placed common-centroid (ABBA over BAAB) with a dummy on every edge of the array, all dummies on VSS. The plan sizes the units from the kit's rppd mismatch terms, so that the hand estimate of the 3 sigma ratio error is 0.0957 % against the locked limit of 0.2 %, and from the current at the ff corner. [doc/divider.rst](doc/divider.rst) gives the hand estimates and the layout.
+
+The extracted figures here and under the pre-charge come from `signoff run signoff/bhips.toml` in the clean-clone `.ci/run` of the change that added the two cells.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| ratio_error_pct, no mismatch | 0.0027 % | 0.0024 % | 0.0031 % | | signoff run, extracted |
+| idd_ua | 7.196 uA | 6.096 uA | 8.467 uA | at most 10 uA | signoff run, extracted |
+| settle_us, 1 pF on VREF | 0.344 us | 0.402 us | 0.293 us | at most 10 us | signoff run, extracted |
+| 3 sigma of ratio_error_pct, 20 samples | 0.079 % | | | within 0.2 % (stretch) | signoff sim divider, extracted |
+
+The locked divider_ratio row names bhips_stage, so `signoff run` leaves it unmeasured until a bench holds the stage, and its item stays open.
+
+## Pre-charge and keeper
+
+`bhips_precharge` pulls CFT to VDD/2 through two rppd resistors while EN is low, and once KEEP is high it feeds the flying domain through a PMOS source into CFT and an NMOS sink out of CFB. The keeper is closed loop on V(CFT) - V(CFB) against a buffered VREF, with an integrator and a zero against C_F, and its current is clamped at the tail of a transconductor pair times the mirror ratio. [doc/precharge.rst](doc/precharge.rst) describes the circuit, its sizing and its benches. `benches/precharge.sp` ramps the supply in 100 us with EN low and measures the leakage and the clamp, and `benches/keeper.sp` runs the real bhips_driver with D at 0 and then switching at 450 MHz with no load current.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| V_CF against VDD/2 at the end of the ramp | -0.288 % | -0.472 % | -0.148 % | -1 to 1 % | signoff run, extracted |
+| P1's V_DS during the ramp | 1.655 V | 1.575 V | 1.735 V | at most 2.2 V | signoff run, extracted |
+| leakage, EN high and KEEP low | 0.127 uA | 0.133 uA | 0.133 uA | at most 1 uA | signoff run, extracted |
+| keeper clamp | 31.89 mA | 23.67 mA | 37.63 mA | at least 20.34 mA | signoff run, extracted |
+| largest V_DS, D at 0 with the keeper on | 1.698 V | 1.639 V | 1.832 V | at most 2.2 V | signoff run, extracted |
+| V_CF held against VREF while switching | -51.2 mV | void | -25.2 mV | -100 to 100 mV (stretch) | signoff sim keeper, schematic |
+
+On the extracted cells the hold is void at every corner, because the extracted bhips_driver passes none of the 0.81 ns PWM pulses at 450 MHz and the inner drivers draw under 0.4 mA. At ss the schematic drivers draw only 2.4 mA. The keeper costs 2.4 mW of its own bias at tt on top of the (VDD - V_CF) times its current, 32.3 mW in all, which the loss model counts.
+
 ## Use
 
 You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspice and `signoff`), Python 3.11 and `PDK_ROOT` set to the folder that holds ihp-sg13g2.
@@ -85,15 +115,15 @@ The other targets are `make stage` (the sizing alone), `make driver-bench` (the 
 - The sizing's model takes every edge as instant. A transient of the stage at the chosen widths shows the kit's gate resistance delaying the edges by tens of ps, so the B rising edge reverses 17 to 32 mA deeper than predicted and the model's duties deliver 18.8 of the 30 mA at 2.4 V. At ss and 1.2 V the chosen point reverses the current by only 5.1 and 5.9 mA at the rising edges, which swings no node in a dead time. The model also misses three of its loss comparisons (conduction at high current, the diode term and a hard edge) and the sign of the balance trim above D = 0.5. [doc/sizing.rst](doc/sizing.rst) lists every miss.
 - The gate driver misses the 2.2 V V_DS limit or a turn-on at every corner on the driver bench, and its listed misses in `tests/test_driver_runs.py` name each. The flying logic at V_CF is too slow for 450 MHz, P2 is not turned on in time at the B rising edge, and at D near 0.8 the short pulses of N2 do not get through. [doc/driver.rst](doc/driver.rst) gives the figures.
 - On the driver's own extraction the bench's latency run ends in an error at tt: with no inductor current the extracted driver never turns P2 on while PWM_B is high, where the schematic turns it on through its bypass. The cause is not found, and the tests run the driver's schematic with the extracted switch cells.
-- The driver bench holds the inductor current at each edge's value, and its 2 nF of decoupling and its keeper are bench elements. 2 nF of hv MOS capacitance would take about 1.5 mm2, more than the stage's area row allows, so the stage's decoupling is still open.
+- The driver bench holds the inductor current at each edge's value, and its 2 nF of decoupling and its keeper are bench elements. At the hv NMOS capacitor's 4.3 fF/um2 (`tests/test_precharge.py`) 2 nF would take about 0.47 mm2, and the stage's decoupling is still open.
 - The driver's measured overhead moved the chosen point from 300 to 450 MHz. A second pass of the measurement would move it to 400 MHz, so the sizing and the driver are not yet at a fixed point.
 - The level shifters pull their latch nodes to VSS, below CFB, so the flying gates they drive see up to VDD across their oxide, the hv devices' rating.
-- The keeper returns the inner gates' charge all the time, not only during soft start. The pre-charge cell that holds it is not drawn yet.
+- The keeper returns the inner gates' charge all the time, not only during soft start. Its hold while the drivers switch is shown only on the schematic cells at tt and ff, because the extracted driver passes no 450 MHz PWM pulse, and the keeper_hold row is a stretch row for that reason. From a cold start V_CF sags to 1.31 V at ff before the keeper catches up, and P1 then reaches 2.174 V.
 - The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
 - The brute-force check of the optimiser sweeps the widths only at 0.8 and 1.25 times the chosen ones, and the frequency only at the chosen one and its neighbours.
 - The switch straps are sized for current, not for resistance, so the extracted wiring is over the sizing's 10 % budget.
 - The junctions of bhips_nsw_iso, between its p-well (B) and the isolation well (ISO) and between ISO and the substrate, are in neither its schematic nor its extracted netlist, because Magic's extraction of the kit has no device for them. A simulation of N2 leaves out their capacitance and any forward conduction.
-- The guard-ring check reads a ring's net only from a label on the ring's own Metal1.
+- The guard-ring check reads a ring's net only from a label on the ring's own Metal1. The device-list cells (bhips_driver, bhips_precharge) label their nets on the Metal3 tracks, so `make check-layout` covers only the switch cells.
 - No check yet holds the drawn straps and via arrays to their current. The plan's figures are computed from the same rules that the generator draws with.
 
 ## Sign-off
@@ -106,5 +136,7 @@ The planted faults are patches in `tests/faults`, each applied by `signoff` to a
 |---|---|
 | guard_ring: the p+ ring around the NMOS switches is not drawn | `make check-layout`, naming the guard ring |
 | spacing_cut: the contact space of the switch cells is cut below the kit's rule | drc |
+
+The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, and the pre-charge's and keeper's figures of the tables above. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet.
 
 The answers to the design review are in `doc/design_review.rst`.
