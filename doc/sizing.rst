@@ -115,7 +115,7 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
    * - 450 MHz
      - 31 units of 75 x 75 um, 262 pF at tt
      - 2.12 nH
-     - 415,616 um2
+     - 435,616 um2
 
 .. list-table:: Switches
    :header-rows: 1
@@ -165,12 +165,12 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
      - Verdict
    * - efficiency (%)
      - 80
-     - 19.7
-     - 29.6
-     - 22.6
-     - 33.2
-     - 17.2
-     - 27.3
+     - 19.5
+     - 29.3
+     - 22.3
+     - 32.9
+     - 17.0
+     - 27.0
      - missed by 63 points
    * - cf_ripple (mV)
      - 280
@@ -192,7 +192,7 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
      - met
    * - stage_area (um2)
      - 1,100,000
-     - 415,616
+     - 435,616
      -
      -
      -
@@ -207,8 +207,8 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
      - mW
    * - drivers' overhead and bias
      - 74.1
-   * - keeper
-     - 35.2
+   * - keeper, with its own 2.5 mW of bias
+     - 37.8
    * - outer gates at VDD
      - 20.1
    * - diode for the detector delay
@@ -220,9 +220,9 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
    * - bond wires, divider
      - 0.1
    * - total
-     - 173.6
+     - 176.1
 
-The efficiency row is out of reach by far more than the architecture's estimate of 66 % at 1.2 V. The drivers set the point. Their energy, measured on ``bhips_driver`` by the driver bench at the first pass's 300 MHz point, is 2.60 (rail) and 1.62 (flying) times the switches' gate energy again, against the 0.56 that taper-4 chains alone spend. The flying drivers take their share out of C_F at every B edge, which steps V_CF by about 150 mV and holds the ripple row above its 280 mV target below about 400 MHz, so the choice moved from 300 to 450 MHz. Zero-voltage switching then needs a peak current of about 140 mA, and the keeper that returns the flying drivers' charge costs 26 to 35 mW. The efficiency row stays on the list of open items with this prediction until the power bench measures it. ``doc/driver.rst`` gives the driver's own figures.
+The efficiency row is out of reach by far more than the architecture's estimate of 66 % at 1.2 V. The drivers set the point. Their energy, measured on ``bhips_driver`` by the driver bench at the first pass's 300 MHz point, is 2.60 (rail) and 1.62 (flying) times the switches' gate energy again, against the 0.56 that taper-4 chains alone spend. The flying drivers take their share out of C_F at every B edge, which steps V_CF by about 150 mV and holds the ripple row above its 280 mV target below about 400 MHz, so the choice moved from 300 to 450 MHz. Zero-voltage switching then needs a peak current of about 140 mA, and the keeper that returns the flying drivers' charge costs 28 to 38 mW with its own bias. The efficiency row stays on the list of open items with this prediction until the power bench measures it. ``doc/driver.rst`` gives the driver's own figures.
 
 Node swings
 -----------
@@ -264,7 +264,7 @@ Checks
      - by hand at one edge, and the slowest of unequal swings picked in both orders
    * - Keeper term
      - ``tests/test_sizing.py``
-     - by hand from the inner gates' charge, f_sw and VDD - V_CF, because the keeper circuit is not drawn yet
+     - by hand from the inner gates' charge, f_sw, VDD - V_CF and the keeper's own draw; ``tests/test_precharge.py`` holds that draw (727 uA at tt while it returns 18 mA) to an operating point of bhips_precharge's schematic within 5 %
    * - Pad capacitance
      - ``tests/test_sizing.py``
      - a 6 pF pad in place of 2 pF raises the pad term at a hard edge more than threefold and lowers the efficiency

@@ -186,18 +186,23 @@ def test_drawn_cell_labels_every_port(cell, tmp_path):
 
 
 # hand figures against ngspice
-def test_clamp_and_precharge_resistor_against_ngspice(cell, tmp_path):
+def deck_head(cell, tmp_path, title):
+    """Title, tt models and the cell's schematic for an ngspice deck."""
     require_kit()
     schematic = tmp_path / "bhips_precharge.spice"
     schematic.write_text(netlist.schematic(cell, "test"))
     models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    print("tt operating points: the keeper with V_CF 300 mV low and EN high, and the pre-charge with EN low and CFT at VDD/2")
-    deck = f"""* keeper clamp and pre-charge branch
+    return f"""* {title}
 .lib {models}/cornerMOShv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
 .include {schematic}
 .temp 27
-Vclamp_vdd clamp_vdd 0 3.3
+"""
+
+
+def test_clamp_and_precharge_resistor_against_ngspice(cell, tmp_path):
+    print("tt operating points: the keeper with V_CF 300 mV low and EN high, and the pre-charge with EN low and CFT at VDD/2")
+    deck = deck_head(cell, tmp_path, "keeper clamp and pre-charge branch") + """Vclamp_vdd clamp_vdd 0 3.3
 Vclamp_cft clamp_cft 0 1.35
 Xclamp clamp_vdd 0 clamp_vdd clamp_vdd clamp_vref clamp_cft 0 bhips_precharge
 Vclamp_vref clamp_vref 0 1.65
@@ -253,17 +258,8 @@ print density_ff_um2
 
 
 def test_standing_draw_against_the_specification(cell, tmp_path, spec):
-    require_kit()
-    schematic = tmp_path / "bhips_precharge.spice"
-    schematic.write_text(netlist.schematic(cell, "test"))
-    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
     print("tt operating point: the keeper on, EN high and 18 mA drawn from CFT into C_F's place, CFB at VSS")
-    deck = f"""* keeper standing draw
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.include {schematic}
-.temp 27
-Vdd vdd 0 3.3
+    deck = deck_head(cell, tmp_path, "keeper standing draw") + """Vdd vdd 0 3.3
 Vref vref 0 1.65
 Ccf cft 0 262p
 Idraw cft 0 18m
