@@ -62,7 +62,7 @@ Sizing
 
 The plan first finds the unit length. It takes the rppd sheet resistance of each corner from the device data, adds the kit's two heads of 35e-6/w Ohm m, and picks the shortest length on a 10 nm grid that keeps the current at or under ``idd_ua`` in every corner. The ff corner, at 3.465 V and -40 C with the best-case sheet, draws the most.
 
-The plan then works the mismatch by hand from the kit's rppd model. Each unit draws three independent deviations, in sheet resistance (1.5 % um), width (0.01 um^1.5) and length (0.01 um^1.5). For a unit of W x L in um the relative deviation of its resistance is
+The plan then estimates the mismatch in closed form from the kit's rppd model. Each unit draws three independent deviations, in sheet resistance (1.5 % um), width (0.01 um^1.5) and length (0.01 um^1.5). For a unit of W x L in um the relative deviation of its resistance is
 
    sigma = sqrt((0.015 / sqrt(W L))^2 + (0.01 / (W sqrt(L)))^2 + (0.01 / (L sqrt(W)))^2)
 
