@@ -114,7 +114,7 @@ The other targets are `make stage` (the sizing alone), `make driver-bench` (the 
 
 - The sizing's model takes every edge as instant. A transient of the stage at the chosen widths shows the kit's gate resistance delaying the edges by tens of ps, so the B rising edge reverses 17 to 32 mA deeper than predicted and the model's duties deliver 18.8 of the 30 mA at 2.4 V. At ss and 1.2 V the chosen point reverses the current by only 5.1 and 5.9 mA at the rising edges, which swings no node in a dead time. The model also misses three of its loss comparisons (conduction at high current, the diode term and a hard edge) and the sign of the balance trim above D = 0.5. [doc/sizing.rst](doc/sizing.rst) lists every miss.
 - The gate driver misses the 2.2 V V_DS limit or a turn-on at every corner on the driver bench, and its listed misses in `tests/test_driver_runs.py` name each. The flying logic at V_CF is too slow for 450 MHz, P2 is not turned on in time at the B rising edge, and at D near 0.8 the short pulses of N2 do not get through. [doc/driver.rst](doc/driver.rst) gives the figures.
-- On the driver's own extraction the bench's latency run ends in an error at tt: with no inductor current the extracted driver never turns P2 on while PWM_B is high, where the schematic turns it on through its bypass. The cause is not found, and the tests run the driver's schematic with the extracted switch cells.
+- On the driver's own extraction the bench's latency run ends in an error at tt: with no inductor current the extracted driver never turns P2 on while PWM_B is high, where the schematic turns it on through its bypass. The cause is not found, and the tests run the driver's schematic with the extracted switch cells. The keeper bench finds that the extracted driver passes none of the 0.81 ns PWM pulses at 450 MHz at any corner, so its inner drivers draw under 0.4 mA there. In a probe a capacitance-only extraction of the driver switched at 100 MHz with about 4 ns from PWM_A to P1's gate, so the extracted driver is too slow for 450 MHz.
 - The driver bench holds the inductor current at each edge's value, and its 2 nF of decoupling and its keeper are bench elements. At the hv NMOS capacitor's 4.3 fF/um2 (`tests/test_precharge.py`) 2 nF would take about 0.47 mm2, and the stage's decoupling is still open.
 - The driver's measured overhead moved the chosen point from 300 to 450 MHz. A second pass of the measurement would move it to 400 MHz, so the sizing and the driver are not yet at a fixed point.
 - The level shifters pull their latch nodes to VSS, below CFB, so the flying gates they drive see up to VDD across their oxide, the hv devices' rating.
