@@ -63,6 +63,35 @@ These figures come from `bhips layout` on `build/stage.json`. The bus figures as
 
 The schematic figures at tt agree with the device data (1405 and 4795 Ohm um over W) within 1 %, and C_F with 31 x 75 x 75 um2 at 1.5 fF/um2 (261.6 pF). These R_on figures are at the full supply on every gate, so the inner switches read lower here than at their flying-domain drive. The extraction adds 0.36 to 0.54 Ohm to every switch, 11 to 76 % of its channel resistance, while the sizing assumes the router's budget of 10 %. C_F is smallest at ff, whose capacitor corner (bcs) is the low one.
 
+## Switch wiring
+
+The wiring of each switch path, from the finger terminals out to the drain and source nets, must stay under 10 % of the switch's channel resistance (`channel_ohm` of `build/stage.json`, taken at the worst corner). `python -m bhips.wiring` reads a netlist that `signoff extract` wrote and finds each switch's fingers in it. For each side of the switch it grounds the end node, feeds equal currents into the finger terminals of that side and solves the resistor network (the R lines). The side's resistance is the power-equivalent one, the sum of V_i I_i over the square of the total current. The path is the drain side plus the source side.
+
+| Netlist | Switch found as | Drain and source ends |
+|---|---|---|
+| A switch cell (bhips_psw, bhips_psw_inner, bhips_nsw, bhips_nsw_iso) | the cell's only set of more than one MOS device on one gate net | the cell's label points D and S |
+| bhips_stage | the devices on gate net GP1, GP2, GN1 or GN2 (Magic's __ suffixes allowed) with the switch's model, finger width and length | P1 CFT and VDD, P2 SW and CFT, N2 SW and CFB, N1 CFB and VSS |
+
+The finger count, model and size must agree with `build/stage.json`. Each finger must reach the drain end on one terminal and the source end on the other, whichever way Magic wrote it.
+
+```
+make wiring                                                    # the four extracted switch cells
+make wiring WIRING_NETLISTS=build/extracted/bhips_stage.spice  # the stage, once it is drawn
+```
+
+The command prints a row per switch and the worst share. It exits 0 when every share is under 10 %, 1 when a share is 10 % or more, and 2 when it can't judge: a missing file, a line it can't read, a switch, finger set or end node that isn't found, or a finger count that disagrees. The budget column is 10 % of the channel resistance, and the assumed column is `wiring_budget_ohm`, what the sizing counted for the wiring.
+
+The figures below come from `make extract` and `make wiring` on the four switch cells of `build/stage.json`. Each end is the cell's single label point on its TopMetal1 bus, so the figures hold the whole bus from that point, and in the stage the ends move to the stage's own nets.
+
+| Switch | Cell | Drain | Source | Path | Channel | Share | Budget |
+|---|---|---|---|---|---|---|---|
+| P1 | bhips_psw | 0.176 Ohm | 0.179 Ohm | 0.355 Ohm | 5.298 Ohm | 6.70 % | 0.530 Ohm |
+| P2 | bhips_psw_inner | 0.194 Ohm | 0.196 Ohm | 0.389 Ohm | 3.724 Ohm | 10.46 %, over | 0.372 Ohm |
+| N1 | bhips_nsw | 0.262 Ohm | 0.264 Ohm | 0.526 Ohm | 4.220 Ohm | 12.46 %, over | 0.422 Ohm |
+| N2 | bhips_nsw_iso | 0.280 Ohm | 0.282 Ohm | 0.563 Ohm | 2.730 Ohm | 20.61 %, over | 0.273 Ohm |
+
+The paths agree within 0.03 Ohm with what the extraction adds to R_on in the measured table above. An ngspice operating point of the bhips_psw network with the same currents gave 0.17630 and 0.17888 Ohm, the same as the command to five digits. `tests/test_wiring.py` holds the command to hand-computed ladder, star and small stage networks, and to ngspice on a comb with loops within 1 %.
+
 ## Gate driver
 
 `bhips_driver` drives P1 and N1 rail to rail and P2 and N2 inside the flying domain. Each switch turns on through a stack of its turn-on device and a V_DS sense device whose gate is the switch node, so it turns on once its node has moved a threshold towards its rail, and a bypass turns it on a fixed time after its partner is off when the node does not move. [doc/driver.rst](doc/driver.rst) describes the circuit, the driver bench and its results.
