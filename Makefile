@@ -54,7 +54,6 @@ check-layout:
 	$(PYTHON) -m bhips.checks.guard_ring --pmos-well B $(BUILD)/gds/bhips_psw_inner.gds
 	$(PYTHON) -m bhips.checks.guard_ring --nmos-body B $(BUILD)/gds/bhips_nsw_iso.gds
 
-# driver bench at every corner and output, on the schematic cells
 # wiring resistance of each switch path, on the extracted switch cells or bhips_stage
 SWITCH_CELLS := bhips_psw bhips_psw_inner bhips_nsw bhips_nsw_iso
 WIRING_NETLISTS ?= $(foreach cell,$(SWITCH_CELLS),$(BUILD)/extracted/$(cell).spice)
@@ -62,6 +61,7 @@ WIRING_NETLISTS ?= $(foreach cell,$(SWITCH_CELLS),$(BUILD)/extracted/$(cell).spi
 wiring: | install
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m bhips.wiring --stage $(SIZES) --netlist $(WIRING_NETLISTS)
 
+# driver bench at every corner and output, on the schematic cells
 .PHONY: driver-bench
 driver-bench: | install
 	$(PYTHON) -m bhips.cli bench driver --stage $(SIZES) --corner all --view schematic --jobs 2
