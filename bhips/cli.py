@@ -14,6 +14,8 @@ def layout_command(arguments):
         from bhips import divider, precharge
         divider.write_views(arguments.sizes, arguments.build)
         precharge.write_views(arguments.sizes, arguments.build)
+        from bhips import stage
+        stage.write_views(arguments.sizes, arguments.build)
     return 0
 
 

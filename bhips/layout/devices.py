@@ -399,18 +399,26 @@ def cut_span(limits, pin):
 
 
 def assign_tracks(plan, pins, limits):
-    """Left-edge packing of the nets' intervals; a heavy net has a track of its own."""
+    """Left-edge packing of the nets' intervals; a heavy net or a port has a track of its own.
+    Port tracks reach past every pin on the left, where nothing of the cell lies above Metal3, so
+    the level above can land a via stack on them."""
     spans = {}
     for pin in pins:
         left, right = spans.get(pin.net, (pin.left, pin.right))
         spans[pin.net] = (min(left, pin.left), max(right, pin.right))
+    reach = snap(min(pin.left for pin in pins) - rules.PORT_REACH)
+    for port in plan["ports"]:
+        if port in spans:
+            spans[port] = (reach, spans[port][1])
     heavy, light = [], []
     for net, (left, right) in sorted(spans.items(), key=lambda item: item[1]):
         if right - left < rules.TRACK_MINIMUM_LENGTH:
             right = snap(left + rules.TRACK_MINIMUM_LENGTH)
         current = plan.get("net_current_ma", {}).get(net, 0.0)
         height = max([wire_width(limits, "Metal3", current, rules.LIGHT_WIRE)] + [cut_span(limits, pin) for pin in pins if pin.net == net])
-        if height > rules.LIGHT_WIRE:
+        if net in plan["ports"]:
+            height = max(height, rules.PORT_TRACK)
+        if height > rules.LIGHT_WIRE or net in plan["ports"]:
             heavy.append({"nets": [(net, left, right)], "height": height})
             continue
         for track in light:

@@ -10,9 +10,10 @@ import klayout.db as db  # noqa: E402
 from bhips.layout.capacitor import draw_capacitor  # noqa: E402
 from bhips.layout.devices import draw_devices  # noqa: E402
 from bhips.layout.resistor import draw_divider  # noqa: E402
+from bhips.layout.stage import draw_stage  # noqa: E402
 from bhips.layout.switch import draw_switch  # noqa: E402
 
-DRAWERS = {"switch": draw_switch, "capacitor": draw_capacitor, "devices": draw_devices, "divider": draw_divider}
+DRAWERS = {"switch": draw_switch, "capacitor": draw_capacitor, "devices": draw_devices, "divider": draw_divider, "stage": draw_stage}
 
 
 def read(plan_path):
@@ -38,13 +39,21 @@ def main(plan_path, gds_path):
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     top = layout.create_cell(plan["cell"])
-    DRAWERS[plan["kind"]](layout, top, plan)
+    if plan["kind"] == "stage":
+        # the stage places the drawn cells, which keep their names, and writes its routes into its plan
+        routes = DRAWERS["stage"](layout, top, plan, os.path.dirname(gds_path) or ".")
+        plan["routes"] = sorted(routes.board.routes.values(), key=lambda entry: entry["net"])
+        with open(plan_path, "w") as handle:
+            json.dump(plan, handle, indent=2)
+            handle.write("\n")
+    else:
+        DRAWERS[plan["kind"]](layout, top, plan)
 
-    # flatten so the GDS carries no PCell variants of the kit by name
-    top.flatten(True)
-    for cell in list(layout.each_cell()):
-        if cell.cell_index() != top.cell_index():
-            layout.delete_cell(cell.cell_index())
+        # flatten so the GDS carries no PCell variants of the kit by name
+        top.flatten(True)
+        for cell in list(layout.each_cell()):
+            if cell.cell_index() != top.cell_index():
+                layout.delete_cell(cell.cell_index())
 
     os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
     layout.write(gds_path)

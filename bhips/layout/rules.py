@@ -69,6 +69,9 @@ TRACK_END_SPACE = 0.60
 TRACK_MINIMUM_LENGTH = 1.00
 CHANNEL_MARGIN = 1.00
 ROW_GAP = 4.00
+# ports reach this far past the leftmost pin, on a track at least this tall
+PORT_REACH = 10.00
+PORT_TRACK = 0.60
 DOMAIN_GAP = 4.00
 ISOLATION_RING_CENTRE = 0.54
 ISOLATION_PAD = 0.39

@@ -30,6 +30,11 @@ LAYERS = {
     "Metal5.text": (67, 25),
     "TopMetal1": (126, 0),
     "TopMetal1.text": (126, 25),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.text": (134, 25),
+    "Metal3.text": (30, 25),
+    "Metal4.text": (50, 25),
     "prBoundary": (189, 4),
 }
 
