@@ -33,15 +33,11 @@ def run(cell, view, tmp_path):
     return value
 
 
-# The straps are sized for current only, so the wide inner switches pick up more wiring than the bound allows.
-WIRING_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: extraction adds 0.54 Ohm to 0.73 Ohm (bhips_nsw_iso) and 0.46 Ohm to 1.12 Ohm (bhips_psw_inner) at tt, over 1.3 times the channel")
-
-
 @pytest.mark.parametrize("cell, ron_ohm_um", [
     ("bhips_nsw", NMOS_RON_OHM_UM),
-    pytest.param("bhips_nsw_iso", NMOS_RON_OHM_UM, marks=WIRING_MISS),
+    ("bhips_nsw_iso", NMOS_RON_OHM_UM),
     ("bhips_psw", PMOS_RON_OHM_UM),
-    pytest.param("bhips_psw_inner", PMOS_RON_OHM_UM, marks=WIRING_MISS),
+    ("bhips_psw_inner", PMOS_RON_OHM_UM),
 ])
 def test_switch_on_resistance(cell, ron_ohm_um, tmp_path):
     hand = ron_ohm_um / plan(cell)["w_um"]

@@ -23,9 +23,31 @@ WELL_MARGIN = 1.00
 ISOLATION_CLEARANCE = 1.50
 ISOLATION_WELL = 1.05
 
-STRAP_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
+STRAP_METALS = ("Metal2", "Metal3")
 BUS_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 CUT_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4", "TopMetal1": "TopVia1"}
+
+# A bus is at least this long, so that TopMetal1 is wide enough and the stage can land TopVia2 on it.
+MINIMUM_BUS_LENGTH = 2.00
+# Switch buses are drawn taller than their current needs, for more rows of bus vias. Vias
+# are most of the extracted wiring once the stage lands TopVia2 along a bus.
+SWITCH_BUS_MINIMUM = 4.00
+# Magic reads TopVia1 cuts 0.42 um apart as one contact and ties it to the bus at a single
+# point, so the buses space them wider and every cut keeps its own place in the extraction.
+BUS_TOP_VIA_SPACE = 0.46
+
+# Gate bus and its stacks
+GATE_BUS_METALS = ("Metal4", "Metal5")
+GATE_STACK_CUTS = ("Via1", "Via2", "Via3")
+GATE_BUS_TOP = -0.50
+GATE_BUS_MINIMUM = 1.00
+
+# TopMetal1 pins left of the tap ring, kept apart by more than TM1.b (1.64 um)
+PIN_CLEARANCE = 1.70
+PIN_SPACE = 1.70
+PIN_SIDE = 2.20
+RING_PIN_CUTS = 3
+RING_PIN_VIAS = ("Via1", "Via2", "Via3", "Via4")
 
 
 def cuts_in_row(length, size, space):
@@ -33,6 +55,11 @@ def cuts_in_row(length, size, space):
     if length < size:
         return 0
     return int((length - size) / (size + space) + 1e-9) + 1
+
+
+def stack_height(rows):
+    """Height of a column of via cuts with the metal ends around it."""
+    return round(rows * VIA_SIZE + (rows - 1) * VIA_SPACE + 2 * VIA_END, 3)
 
 
 # Device list cell geometry

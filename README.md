@@ -36,18 +36,53 @@ The cells are the central devices of the stage, their gate driver, the reference
 | bhips_divider | VDD/2 reference, 48 rppd units of 1.3 x 47.91 um in a common-centroid array with dummies on every edge, 63.6 x 107.3 um ([doc/divider.rst](doc/divider.rst)) | VDD, VSS, VREF |
 | bhips_precharge | Pre-charge of C_F to VDD/2 with EN low, and the closed-loop keeper of the flying domain, 58 devices, 236.4 x 228.9 um ([doc/precharge.rst](doc/precharge.rst)) | VDD, VSS, EN, KEEP, VREF, CFT, CFB |
 
-P2 has a cell of its own because its width optimum at the flying-domain drive is more than twice P1's. Drain and source are combed out to a bus each, and the gate is joined by a poly bar under the fingers with a Metal1 strap. The ring is labelled with its net on Metal1, and the drain and source buses are labelled on TopMetal1.
+P2 has a cell of its own because its width optimum at the flying-domain drive is more than twice P1's. Drain and source are combed out to a bus each, the drain above the fingers and the source below them. The gate is joined by a poly bar under the fingers with a Metal1 strap, and a gate bus on Metal4 and Metal5 runs over the bar and across the source straps. A Via1 to Via3 stack with Metal2 and Metal3 pads feeds the bar from the gate bus in every gap between two source straps.
 
-The metal is sized for each switch's RMS current from `build/stage.json` (`current_ma`, rounded up to 0.1 mA) against the limits of the SG13G2 Process Specification (section 2.15), which `data/sg13g2_current_limits.toml` holds. An inner strip collects two fingers, so it carries 2 I / n for n fingers. Straps are stacked from Metal2 up until they carry that, with a via column along each finger, and each bus is drawn on every metal from Metal2 to TopMetal1 with via arrays between them. The plan in `build/layout` records the current each strap, bus and bus via array may carry.
+Every port is a pin on TopMetal1, labelled on TopMetal1.text, so the stage can reach a cell from TopMetal2 alone. The cell draws nothing on TopVia2 or TopMetal2. Each bus is at least 2 um tall and 2 um long, and its whole top face is free for the stage's TopVia2. The pins at the left end keep 1.7 um from the buses and from each other (TM1.b is 1.64 um). The tap ring keeps its Metal1 label for the guard-ring check.
+
+| Port | Layer | Place |
+|---|---|---|
+| D | TopMetal1 bus | above the fingers, along the whole cell |
+| S | TopMetal1 bus | below the gate bus, along the whole cell |
+| G | TopMetal1 pin | left end, level with the gate bus, which runs out to it over the tap ring |
+| B, or VSS in bhips_nsw | TopMetal1 pin | left end above G, fed by a via stack from the tap ring's left side |
+| ISO (bhips_nsw_iso) | TopMetal1 pin | left end above B, fed by a via stack from the isolbox's contact ring |
+
+| Cell | Size | D and S buses | G pin | B or VSS pin | ISO pin |
+|---|---|---|---|---|---|
+| bhips_psw | 64.50 x 40.00 um | 56.69 x 4.00 um | 3.00 x 5.10 um | 2.20 x 2.20 um | |
+| bhips_psw_inner | 161.22 x 41.00 um | 153.41 x 4.00 um | 3.00 x 6.10 um | 2.20 x 2.20 um | |
+| bhips_nsw | 49.01 x 26.00 um | 42.08 x 4.00 um | 3.00 x 2.20 um | 2.20 x 2.20 um | |
+| bhips_nsw_iso | 173.08 x 31.40 um | 163.26 x 4.00 um | 3.84 x 3.40 um | 2.20 x 2.20 um | 2.20 x 2.20 um |
+
+The metal is sized for each switch's RMS current from `build/stage.json` (`current_ma`, rounded up to 0.1 mA) against the limits of the SG13G2 Process Specification (section 2.15), which `data/sg13g2_current_limits.toml` holds. An inner strip collects two fingers, so it carries 2 I / n for n fingers. Straps are drawn on Metal2, and on Metal3 too where Metal2 alone can't carry that, with a via column along each finger. A strip that would need a third metal is refused, with a request for more fingers. Each bus is drawn on every metal from Metal2 to TopMetal1 with via arrays between them. The plan in `build/layout` records the current each strap, bus and bus via array may carry, and the keys of a plan are listed in `bhips/cells.py` (`SWITCH_PLAN`).
 
 | Cell | Design current | Strip current | Strap metals | Strap limit | Bus height | Bus limit | Bus via limit |
 |---|---|---|---|---|---|---|---|
-| bhips_psw | 59.4 mA | 1.65 mA | Metal2, Metal3 | 2.12 mA | 2.6 um | 59.8 mA | 184.8 mA |
-| bhips_psw_inner | 62.3 mA | 0.64 mA | Metal2 | 1.06 mA | 2.8 um | 64.4 mA | 509.6 mA |
-| bhips_nsw | 40.9 mA | 1.64 mA | Metal2, Metal3 | 2.32 mA | 2.0 um | 46.0 mA | 68.6 mA |
-| bhips_nsw_iso | 42.3 mA | 0.43 mA | Metal2 | 1.16 mA | 2.0 um | 46.0 mA | 270.2 mA |
+| bhips_psw | 59.4 mA | 1.65 mA | Metal2, Metal3 | 2.12 mA | 4.0 um | 92.0 mA | 352.8 mA |
+| bhips_psw_inner | 62.3 mA | 0.64 mA | Metal2 | 1.06 mA | 4.0 um | 92.0 mA | 968.8 mA |
+| bhips_nsw | 40.9 mA | 1.64 mA | Metal2, Metal3 | 2.32 mA | 4.0 um | 92.0 mA | 263.2 mA |
+| bhips_nsw_iso | 42.3 mA | 0.43 mA | Metal2 | 1.16 mA | 4.0 um | 92.0 mA | 1036.0 mA |
 
-These figures come from `bhips layout` on `build/stage.json`. The bus figures assume that the whole current leaves at one end of the bus.
+The gate is sized for the RMS current of its gate net in the driver plan (`net_current_ma` of GP1, GP2, GN1 and GN2), or for `gate_current_ma` when the sizes come from a TOML file. The gate bus carries the whole current at the pin end. Each stack carries the share of the two fingers beside it, and the Metal1 bar carries one finger's share from a stack to a gate. `bhips.cells.check_gate` holds every gate figure of a plan to the gate current, and the generator refuses to draw stacks or pin vias that differ from the plan.
+
+| Cell | Gate current | Gate bus | Bus limit | Stacks | Cuts a via layer | Stack current | Stack limit | Bar current | Pin Via4, TopVia1 | Pin limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bhips_psw | 20.4 mA | 5.1 um | 20.4 mA | 36 | 2 | 0.567 mA | 0.8 mA | 0.283 mA | 60, 15 | 21.0 mA |
+| bhips_psw_inner | 24.1 mA | 6.1 um | 24.4 mA | 98 | 1 | 0.246 mA | 0.4 mA | 0.123 mA | 72, 18 | 25.2 mA |
+| bhips_nsw | 8.1 mA | 2.1 um | 8.4 mA | 25 | 1 | 0.324 mA | 0.4 mA | 0.162 mA | 24, 6 | 8.4 mA |
+| bhips_nsw_iso | 13.4 mA | 3.4 um | 13.6 mA | 98 | 1 | 0.137 mA | 0.4 mA | 0.068 mA | 56, 12 | 16.8 mA |
+
+The Metal1 bar limits the gate to 0.36 mA a finger, so more fingers are asked for past it. The body and isolation pins take three cuts a via layer and four TopVia1.
+
+The buses are 4 um tall, more than their current needs, for more rows of vias, which carry most of a cell's wiring resistance once the stage lands TopVia2 along each bus. Their TopVia1 are 0.46 um apart, because Magic reads TopVia1 at the kit's 0.42 um as one contact and ties it to the bus at a single point. In the scratch run below on the earlier bhips_nsw, with 2 um buses strapped from above, that gave 0.69 Ohm of wiring against 0.43 Ohm with the cuts 0.46 um apart. The cell wiring below comes from a scratch run, which is not part of the project. It landed one row of TopVia2 along each bus under a TopMetal2 plate, ran `signoff extract` (rc), solved Magic's resistance network of each net with equal currents in every finger and the TopVia2 landings tied together, and compared drain plus source with half of each switch's `wiring_budget_ohm` in `build/stage.json`. Without the tie, the network agreed within 9 % with ngspice's R_on of the same extraction less its R_on with every wire shorted.
+
+| Cell | Drain | Source | Cell wiring | Half the budget |
+|---|---|---|---|---|
+| bhips_psw | 0.060 Ohm | 0.072 Ohm | 0.132 Ohm | 0.265 Ohm |
+| bhips_psw_inner | 0.028 Ohm | 0.039 Ohm | 0.067 Ohm | 0.186 Ohm |
+| bhips_nsw | 0.097 Ohm | 0.103 Ohm | 0.200 Ohm | 0.211 Ohm |
+| bhips_nsw_iso | 0.029 Ohm | 0.035 Ohm | 0.064 Ohm | 0.137 Ohm |
 
 ## Measured
 
@@ -55,13 +90,13 @@ These figures come from `bhips layout` on `build/stage.json`. The bus figures as
 
 | Cell | Figure | tt schematic | tt extracted | ss extracted | ff extracted |
 |---|---|---|---|---|---|
-| bhips_psw | R_on | 3.33 Ohm | 3.69 Ohm | 5.65 Ohm | 2.64 Ohm |
-| bhips_psw_inner | R_on | 1.22 Ohm | 1.61 Ohm | 2.33 Ohm | 1.22 Ohm |
-| bhips_nsw | R_on | 2.81 Ohm | 3.34 Ohm | 4.74 Ohm | 2.57 Ohm |
-| bhips_nsw_iso | R_on | 0.72 Ohm | 1.26 Ohm | 1.63 Ohm | 1.06 Ohm |
+| bhips_psw | R_on | 3.33 Ohm | 3.50 Ohm | 5.47 Ohm | 2.45 Ohm |
+| bhips_psw_inner | R_on | 1.22 Ohm | 1.38 Ohm | 2.10 Ohm | 0.99 Ohm |
+| bhips_nsw | R_on | 2.81 Ohm | 3.04 Ohm | 4.45 Ohm | 2.28 Ohm |
+| bhips_nsw_iso | R_on | 0.72 Ohm | 0.87 Ohm | 1.23 Ohm | 0.68 Ohm |
 | bhips_cf | C | 261.9 pF | 262.4 pF | 288.6 pF | 236.2 pF |
 
-The schematic figures at tt agree with the device data (1405 and 4795 Ohm um over W) within 1 %, and C_F with 31 x 75 x 75 um2 at 1.5 fF/um2 (261.6 pF). These R_on figures are at the full supply on every gate, so the inner switches read lower here than at their flying-domain drive. The extraction adds 0.36 to 0.54 Ohm to every switch, 11 to 76 % of its channel resistance, while the sizing assumes the router's budget of 10 %. C_F is smallest at ff, whose capacitor corner (bcs) is the low one.
+The schematic figures at tt agree with the device data (1405 and 4795 Ohm um over W) within 1 %, and C_F with 31 x 75 x 75 um2 at 1.5 fF/um2 (261.6 pF). These R_on figures are at the full supply on every gate, so the inner switches read lower here than at their flying-domain drive. The extraction adds 0.15 to 0.23 Ohm to every switch, 5 to 22 % of its channel resistance here. Each bus is reached only at its label in these runs, so its lateral resistance is counted, which the stage's TopVia2 along the bus takes away. C_F is smallest at ff, whose capacitor corner (bcs) is the low one.
 
 ## Gate driver
 
@@ -121,10 +156,10 @@ The other targets are `make stage` (the sizing alone), `make driver-bench` (the 
 - The keeper returns the inner gates' charge all the time, not only during soft start. Its hold while the drivers switch is shown only on the schematic cells at tt and ff, because the extracted driver passes no 450 MHz PWM pulse, and the keeper_hold row is a stretch row for that reason. From a cold start V_CF sags to 1.31 V at ff before the keeper catches up, and P1 then reaches 2.174 V.
 - The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
 - The brute-force check of the optimiser sweeps the widths only at 0.8 and 1.25 times the chosen ones, and the frequency only at the chosen one and its neighbours.
-- The switch straps are sized for current, not for resistance, so the extracted wiring is over the sizing's 10 % budget.
+- The switch cells' wiring is held under half of each switch's wiring budget only by a scratch run. bhips_nsw has the least margin, 0.200 of 0.211 Ohm. No project check measures it yet.
 - The junctions of bhips_nsw_iso, between its p-well (B) and the isolation well (ISO) and between ISO and the substrate, are in neither its schematic nor its extracted netlist, because Magic's extraction of the kit has no device for them. A simulation of N2 leaves out their capacitance and any forward conduction.
 - The guard-ring check reads a ring's net only from a label on the ring's own Metal1. The device-list cells (bhips_driver, bhips_precharge) label their nets on the Metal3 tracks, so `make check-layout` covers only the switch cells.
-- No check yet holds the drawn straps and via arrays to their current. The plan's figures are computed from the same rules that the generator draws with.
+- No check yet holds the drawn straps and bus via arrays to their current. Their plan figures are computed from the same rules that the generator draws with. The gate stacks and pin vias are compared with the plan as they are drawn.
 
 ## Sign-off
 
