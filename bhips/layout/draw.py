@@ -42,6 +42,20 @@ def main(plan_path, gds_path):
     if plan["kind"] == "stage":
         # the stage places the drawn cells, which keep their names, and writes its routes into its plan
         routes = DRAWERS["stage"](layout, top, plan, os.path.dirname(gds_path) or ".")
+
+        # flatten, because the kit's deck counts the MIM of a placed cell twice against MIM.gR;
+        # the cells' own port labels go first, so only the stage's pins stay labelled
+        for cell in layout.each_cell():
+            if cell.cell_index() == top.cell_index():
+                continue
+            for index in layout.layer_indexes():
+                texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+                for shape in texts:
+                    cell.shapes(index).erase(shape)
+        top.flatten(True)
+        for cell in list(layout.each_cell()):
+            if cell.cell_index() != top.cell_index():
+                layout.delete_cell(cell.cell_index())
         plan["routes"] = sorted(routes.board.routes.values(), key=lambda entry: entry["net"])
         with open(plan_path, "w") as handle:
             json.dump(plan, handle, indent=2)

@@ -57,9 +57,13 @@ STRIPE_GAP = 5.0
 # the capacitor's TopMetal1 plates sit this far inside its Metal5 edge, and straps overlap them
 CF_PLATE_INSET = 0.93
 CF_OVERLAP = 2.0
+# straps start this far inside a switch's bus, so their wide part keeps clear of the cell's own metal
+BUS_OVERLAP = 1.0
+MIM_MARGIN = 1.0
 TOP_MARGIN = 20.0
 LANE_OFFSET = 6.0
 SPACE_NARROW = 2.0
+LANE_PITCH = 8.0
 # straps around the capacitor
 TOP_STRAP = 8.0
 RIGHT_STRAP = 5.0
@@ -73,6 +77,11 @@ SIGNAL_MA = 0.5
 # The divider draws under 10 uA and the driver's detectors sense SW with no more than a gate's
 # current, so those branches are sized for the signal current.
 BRANCH_MA = {("xdiv", "*"): SIGNAL_MA, ("xdrv", "SW"): SIGNAL_MA}
+# Body and isolation pads of the switches carry only their wells' charging current, under 0.5 mA
+# for N2's isolation well (0.07 fF/um2 over its cell, swung by VDD/2 twice a period).
+BODY_MA = 1.0
+for key in (("xp1", "VDD"), ("xp2", "CFT"), ("xn2", "CFB"), ("xn2", "CFT"), ("xn1", "VSS")):
+    BRANCH_MA[key] = BODY_MA
 INSTANCE = {"driver": "xdrv", "precharge": "xpre", "divider": "xdiv"}
 
 
@@ -139,9 +148,10 @@ class Board:
             space = WIDE_SPACE
         grown = shape.enlarged(space - 0.002, space - 0.002)
         probe = db.Region(grown.to_itype(DBU))
-        for allowed in allow:
-            probe -= db.Region(allowed.enlarged(space, space).to_itype(DBU))
-        return probe.interacting(self.blocked[name]).is_empty()
+        blocked = self.blocked[name]
+        if allow:
+            blocked = blocked - db.Region([allowed.to_itype(DBU) for allowed in allow])
+        return probe.interacting(blocked).is_empty()
 
     def wire(self, name, shape, net, current, axis, allow=(), check=True):
         """A wire carrying its current along the axis; axis None is a landing pad that the current
@@ -294,6 +304,15 @@ def place(layout, top, cell, x, y, mirror=False):
     return trans
 
 
+def via_length(name, current, width, limits):
+    """Length of a strip of the given width whose cut array carries the current."""
+    size, space, below, above = CUTS[name]
+    inset = max(below, above)
+    columns = max(1, int((width - 2 * inset - size) / (size + space) + 1e-6) + 1)
+    rows = max(1, math.ceil(max(1, math.ceil(current / limits.cut_ma(name, 1) - 1e-9)) / columns))
+    return rows * size + (rows - 1) * space + 2 * inset
+
+
 def pad_side(names, current, limits):
     """Side of a square landing whose every cut array carries the current."""
     return max([PAD, LANE_MINIMUM] + [cut_side(name, current, limits) for name in names])
@@ -339,16 +358,6 @@ def land(board, placed, port, net, current, near, upper="TopMetal1"):
         count = int(max(0.0, stop - start) / step) + 1
         return [start + step * k for k in range(count)]
 
-    # the cell's own metal above the pin that its cuts already join to it
-    same = []
-    cut_index = placed.layout.find_layer(*LAYERS[names[0]])
-    metal_index = placed.layout.find_layer(*LAYERS[metals[0]])
-    if cut_index is not None and metal_index is not None:
-        itrans = placed.trans.to_itrans(DBU)
-        cuts = db.Region(placed.cell.begin_shapes_rec(cut_index)).transformed(itrans) & db.Region(polygon.to_itype(DBU))
-        above = db.Region(placed.cell.begin_shapes_rec(metal_index)).transformed(itrans).merged()
-        same = [shape.bbox().to_dtype(DBU) for shape in above.interacting(cuts).each()]
-
     candidates = sorted((abs(x - near.x) + abs(y - near.y), x, y)
                         for x in positions(bound.left, bound.right) for y in positions(bound.bottom, bound.top))
     for _, x, y in candidates:
@@ -364,7 +373,7 @@ def land(board, placed, port, net, current, near, upper="TopMetal1"):
         inset_area = overlap.enlarged(-lower_inset, -lower_inset)
         if board.limits.cut_ma(names[0], len(board.free_cuts(names[0], inset_area))) < current:
             continue
-        if not all(board.clear(metal, pads[metal], net, allow=same if metal == metals[0] else ()) for metal in metals):
+        if not all(board.clear(metal, pads[metal], net) for metal in metals):
             continue
         board.cuts(names[0], overlap.enlarged(-lower_inset, -lower_inset), net, current)
         for metal in metals:
@@ -419,7 +428,10 @@ def draw_stage(layout, top, plan, folder):
         name = roles[role]
         instance = instances[name]
         mirror = instance["upper"] == "S"
-        x += CELL_GAP
+        probe = Placed(layout, cells[name], db.DCplxTrans(), instance["pins"])
+        pads = sum(1 for port, entries in probe.pins.items() if port not in (instance["upper"], instance["lower"])
+                   for layer, _ in entries if layer == "TopMetal1")
+        x += CELL_GAP + LANE_OFFSET + pads * LANE_PITCH
         put(name, x, row_y, mirror)
         x = placed[name].box.right
     row_top = max(placed[roles[role]].box.top for role in roles)
@@ -475,6 +487,13 @@ def label(board, net, layer, x, y):
     board.top.shapes(layer_index(board.layout, f"{layer}.text")).insert(db.DText(net, db.DTrans(grid(x), grid(y))))
 
 
+def cell_boxes(placed, layer):
+    """Boxes of a placed cell's merged shapes on one layer, in stage coordinates."""
+    index = placed.layout.find_layer(*LAYERS[layer])
+    region = db.Region(placed.cell.begin_shapes_rec(index)).transformed(placed.trans.to_itrans(DBU)).merged()
+    return [polygon.bbox().to_dtype(DBU) for polygon in region.each()]
+
+
 def bus(placed, port):
     """Bounding box of a TopMetal1 bus pin."""
     layer, polygon = placed.pin(port, "TopMetal1")
@@ -508,10 +527,15 @@ class Router:
         need = self.current(net) / self.board.limits.wire_ma(layer, 1.0)
         return max(MINIMUM_WIDTH[layer], LANE_MINIMUM if layer == "TopMetal2" else PAD, math.ceil(need / 0.5) * 0.5)
 
-    def junction(self, net, x, y, side=None):
-        """TopVia2 between TopMetal1 and TopMetal2 around a point."""
-        side = side or pad_side(["TopVia2"], self.current(net), self.board.limits)
-        shape = box(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+    def junction(self, net, x, y, side=None, thickness=None):
+        """TopVia2 between TopMetal1 and TopMetal2 around a point: a square, or a strip along x of
+        the given thickness, long enough for the cuts."""
+        if thickness is not None:
+            length = max(JUMP, via_length("TopVia2", self.current(net), thickness, self.board.limits))
+            shape = box(x - length / 2, y - thickness / 2, x + length / 2, y + thickness / 2)
+        else:
+            side = side or pad_side(["TopVia2"], self.current(net), self.board.limits)
+            shape = box(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
         self.board.wire("TopMetal1", shape, net, self.current(net), None)
         self.board.wire("TopMetal2", shape, net, self.current(net), None)
         self.board.via("TopMetal1", shape, net, self.current(net))
@@ -521,7 +545,7 @@ class Router:
         """A TopMetal2 lane from bottom to top near x, dropping to TopMetal1 under other nets' rails;
         returns the x it took."""
         width = max(width or self.width(net), LANE_MINIMUM)
-        jump = max(JUMP, pad_side(["TopVia2"], self.current(net), self.board.limits))
+        jump = max(JUMP, via_length("TopVia2", self.current(net), width, self.board.limits))
         low, high = min(bottom, top), max(bottom, top)
         crossings = sorted((rail for rail_net, rail in self.rails if rail_net != net and rail.bottom < high and rail.top > low),
                            key=lambda rail: rail.bottom)
@@ -615,17 +639,31 @@ def route(board, plan, placed, roles, width):
 
     # upper straps into the flying capacitor: CFT on TopMetal1, CFB on Metal5 and TopMetal1
     plate_bottom = cf.box.bottom + CF_PLATE_INSET
+    # TopMetal1 stripes end inside a unit's MIM, because an edge beside it must keep 0.6 um (MIM.e)
+    units = cell_boxes(cf, "MIM")
+    bottom_row = [unit for unit in units if unit.bottom < cf.box.bottom + 2.0]
     for role, cell in (("P1", p1), ("P2", p2)):
         upper = bus(cell, plan_upper(plan, role))
-        board.wire("TopMetal1", box(upper.left, upper.bottom, upper.right, plate_bottom + CF_OVERLAP), "CFT", router.current("CFT"), "y",
-                   allow=[upper, cf.box])
+        stripes = []
+        for left, right in stripes_over(upper.left, upper.right):
+            for unit in bottom_row:
+                low, high = max(left, unit.left + MIM_MARGIN), min(right, unit.right - MIM_MARGIN)
+                if high - low >= 2 * PAD:
+                    stripes.append((grid(low), grid(high)))
+        if not stripes:
+            raise RouteError(f"{role}: no unit of the capacitor over its CFT bus")
+        share = plan["switches"][role]["rms_ma"] / len(stripes)
+        for left, right in stripes:
+            board.wire("TopMetal1", box(left, upper.top - BUS_OVERLAP, right, plate_bottom + CF_OVERLAP), "CFT", share, "y", allow=[upper, cf.box])
     for role, cell in (("N2", n2), ("N1", n1)):
         upper = bus(cell, plan_upper(plan, role))
-        metal5 = box(upper.left, upper.bottom, upper.right, cf.box.bottom + CF_OVERLAP)
-        board.wire("Metal5", metal5, "CFB", router.current("CFB"), "y", allow=[upper, cf.box])
-        top_metal = box(upper.left, upper.bottom, upper.right, plate_bottom - SPACE["TopMetal1"])
-        board.wire("TopMetal1", top_metal, "CFB", router.current("CFB"), "y", allow=[upper])
-        board.via("Metal5", box(upper.left, upper.top, upper.right, top_metal.top), "CFB", router.current("CFB"))
+        stripes = stripes_over(upper.left, upper.right)
+        share = plan["switches"][role]["rms_ma"] / len(stripes)
+        for left, right in stripes:
+            board.wire("Metal5", box(left, upper.top - BUS_OVERLAP, right, cf.box.bottom + CF_OVERLAP), "CFB", share, "y", allow=[upper, cf.box])
+            top_metal = box(left, upper.top - BUS_OVERLAP, right, plate_bottom - SPACE["TopMetal1"])
+            board.wire("TopMetal1", top_metal, "CFB", share, "y", allow=[upper])
+            board.via("Metal5", box(left, upper.top, right, top_metal.top), "CFB", share)
 
     # labels of the power pins on the bottom edge, and of the capacitor's plates between the
     # straps of each pair of switches
@@ -657,19 +695,23 @@ def landing_target(context, net, port_cell, x):
 
 
 def reach(router, net, x, y, pad):
-    """Join a lane's end at (x, y) to a TopMetal1 pad by a TopMetal1 jog."""
-    square = router.junction(net, x, y)
+    """Join a lane's end at (x, y) to a TopMetal1 pad by a TopMetal1 jog. The junction is a strip as
+    thick as the jog, so the two leave no notch."""
     centre = pad.center()
+    thickness = min(pad.height(), max(JUMP, router.width(net, "TopMetal1")))
+    strip = router.junction(net, x, y, thickness=thickness)
     if abs(centre.x - x) > 1e-6:
-        router.horizontal(net, "TopMetal1", y, min(x, centre.x), max(x, centre.x), width=max(JUMP, min(pad.height(), router.width(net, "TopMetal1"))))
-    return square
+        router.horizontal(net, "TopMetal1", y, min(x, centre.x), max(x, centre.x), width=thickness)
+    return strip
 
 
 def route_pads(context, role, cell):
-    """Gate, body and isolation pads at a switch's left end, each by its own lane."""
+    """Gate, body and isolation pads at a switch's left end. Each pad reaches its own lane left of
+    the cell by a TopMetal1 jog, which passes under the lanes of the other pads."""
     router = context["router"]
     plan = context["plan"]
     instance = plan_role(plan, role)
+    router.instance = instance["name"]
     pads = []
     for port, entries in cell.pins.items():
         if port in (instance["upper"], instance["lower"]):
@@ -682,15 +724,18 @@ def route_pads(context, role, cell):
     column = cell.box.left - LANE_OFFSET
     for index, (port, net, pad) in enumerate(up + down):
         width = router.width(net)
-        x = column - index * (LANE_MINIMUM + SPACE_NARROW + 1.0)
+        x = column - index * LANE_PITCH
         y = pad.center().y
-        drop(router.board, box(pad.left + 0.0, pad.bottom, pad.right, pad.top), net, router.current(net))
-        router.horizontal(net, "TopMetal2", y, x - width / 2, pad.right, width=max(LANE_MINIMUM, min(pad.height(), width)))
+        thickness = min(pad.height(), max(JUMP, router.width(net, "TopMetal1")))
+        router.horizontal(net, "TopMetal1", y, x, pad.right, width=thickness, allow=[pad])
+        router.junction(net, x, y, thickness=thickness)
         if net in ("VDD", "VSS"):
             bar = context["bars"][net]
-            lane_x = router.vertical(net, x, bar.top - 1.0, y, width, search=0.0)
-            if not bar.left <= lane_x <= bar.right:
-                router.horizontal(net, "TopMetal2", bar.top - 3.0, lane_x, bar.left + 1.0, width=4.0)
+            if bar.left <= x - width / 2 and x + width / 2 <= bar.right:
+                router.vertical(net, x, bar.top - 1.0, y, width, search=0.0)
+            else:
+                lane_x = router.vertical(net, x, bar.top - 5.0, y, width, search=0.0)
+                router.horizontal(net, "TopMetal2", bar.top - 3.0, lane_x - width / 2, bar.left + 1.0, width=4.0)
         elif net == "CFT":
             top = context["plate_bottom"] + 6.0
             lane_x = router.vertical(net, x, y, top, width, search=0.0)
@@ -702,13 +747,14 @@ def route_pads(context, role, cell):
             if not strap:
                 raise RouteError(f"{role}: no CFB strap to reach from its {port} pad")
             target = min(strap, key=lambda shape: abs(shape.left - lane_x))
-            router.horizontal(net, "TopMetal2", top, lane_x, target.left + 3.0, width=LANE_MINIMUM)
-            router.junction(net, target.left + 2.0, top)
+            router.junction(net, lane_x, top)
+            router.horizontal(net, "TopMetal1", top, lane_x, target.left + 1.0, width=JUMP)
         else:
             driver = context["driver"]
             pad_top = land(router.board, driver, net, net, router.current(net), db.DPoint(x, driver.box.bottom))
             lane_x = router.vertical(net, x, y, pad_top.center().y, width, search=0.0)
             reach(router, net, lane_x, pad_top.center().y, pad_top)
+    router.instance = None
 
 
 def on_plate(router, cf, x, y, net="CFT"):

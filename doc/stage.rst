@@ -1,0 +1,79 @@
+Stage top cell
+==============
+
+``bhips_stage`` is the power stage laid out whole: the four switches, the flying capacitor, the gate driver, the reference divider, the pre-charge and keeper, and the hv MOS decoupling, joined by the project's own router. Every size comes from ``build/stage.json``. ``bhips layout`` writes the plan ``build/layout/bhips_stage.json`` and the schematic ``build/spice/bhips_stage.spice``, and ``make gds`` draws the cell after every cell it places.
+
+The schematic is hierarchical. It holds one line for each cell instance, and the cells' own subcircuits come from their schematics, so LVS compares every device of every cell with its size. The layout places the drawn cells and is flattened when it is written, with the cells' own labels removed, so only the stage's pins are labelled. The kit's deck counts the MIM of a placed cell twice against MIM.gR, which the flat layout avoids.
+
+Floorplan
+---------
+
+From the bottom edge up:
+
+- ``bhips_decap`` across the whole width, its VDD and VSS rails on TopMetal1.
+- The switch row, P1 (``bhips_psw``), P2 (``bhips_psw_inner``), N2 (``bhips_nsw_iso``) and N1 (``bhips_nsw``). P2 and N2 are mirrored, so that every switch has its C_F-side bus on top (P1 drain and P2 source on CFT, N2 source and N1 drain on CFB) and its outer bus below (VDD, SW, SW, VSS). Each switch has its gate, body and isolation pads at its left end, with a lane for each in the gap before it.
+- ``bhips_cf`` over the row, with ``bhips_precharge`` and ``bhips_divider`` to its right.
+- Two rails, VDD above VSS, and ``bhips_driver`` above them.
+
+A VDD spine runs up the left edge to the VDD rail and a VSS spine up the right edge to the VSS rail.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Where
+     - Description
+   * - VDD
+     - supply
+     - TopMetal2, bottom edge under P1
+     - supply of P1, the drivers, the divider, the pre-charge and the decoupling
+   * - VSS
+     - supply
+     - TopMetal2, bottom edge under N1
+     - ground and substrate
+   * - SW
+     - inout
+     - TopMetal2, bottom edge under P2 and N2
+     - switching node, to the inductor
+   * - PWM_A, PWM_B
+     - in
+     - TopMetal2, top edge
+     - phase commands of the outer and inner pairs
+   * - EN
+     - in
+     - TopMetal2, top edge
+     - low: both NMOS switches on and C_F pre-charged
+   * - KEEP
+     - in
+     - TopMetal2, top edge
+     - high: the keeper holds V_CF at VREF
+   * - VREF
+     - out
+     - TopMetal2, top edge
+     - VDD/2 from the divider
+   * - CFT
+     - inout
+     - TopMetal1, on C_F's bottom row between P1 and P2
+     - top plate of C_F, for probes
+   * - CFB
+     - inout
+     - Metal5, on C_F's bottom edge between N2 and N1
+     - bottom plate of C_F, for probes
+
+The schematic's subcircuit line lists the ports in this order.
+
+Router
+------
+
+The router works on TopMetal2 and TopMetal1 over the placed cells, which use Metal4 at most (the device-list cells), TopMetal1 only for their pins (the switches) or TopMetal1 as a plate (C_F).
+
+- **Straps.** Each switch's outer bus carries a strap of TopMetal2 stripes down to the bottom edge, with TopVia2 along the whole bus. Its C_F-side bus carries stripes of TopMetal1 (CFT) or of Metal5 and TopMetal1 (CFB) up into C_F's bottom row. No stripe is wider than 25 um, because metal wider than 30 um needs slits (Slt.c), and stripes keep 5 um apart.
+- **Lanes.** Every other connection is a vertical TopMetal2 lane. Where a lane meets a rail of another net it drops to TopMetal1 under it and comes back up. Lanes join pads and landings through TopMetal1 jogs and TopVia2 junctions.
+- **Landings.** A port of a device-list cell is a Metal3 track. The router places a via stack from the track up to TopMetal1 at the nearest spot where the cell has no Metal4 within spacing, each pad only as large as its cuts need. Port tracks reach 10 um past the cell's leftmost pin, where nothing lies above Metal3, so every port has such a spot.
+- **Current.** Every wire and cut array is sized for the RMS current of its branch: the switch currents of ``build/stage.json`` for the straps, the driver's and the pre-charge's own net currents for their branches, and the gate currents of the driver plan for the gate lanes. Body and isolation pads are sized for 1 mA, and signal inputs for 0.5 mA. The router refuses a wire or an array that carries less than its branch, and a shape within the space of another net's shape or of a placed cell's metal.
+
+The routes are written into the plan as ``routes``, each net with its wires (layer, box, direction and current) and its cut arrays (layer, box, count and current), for ``make check-current``.
