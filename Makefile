@@ -8,7 +8,7 @@ BUILD ?= build
 CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf bhips_driver bhips_divider bhips_precharge
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install devices stage views gds extract measure check-layout test signoff
+.PHONY: all install devices stage views gds extract measure check-layout check-current test signoff
 
 all: install gds
 
@@ -54,6 +54,11 @@ check-layout:
 	$(PYTHON) -m bhips.checks.guard_ring --pmos-well B $(BUILD)/gds/bhips_psw_inner.gds
 	$(PYTHON) -m bhips.checks.guard_ring --nmos-body B $(BUILD)/gds/bhips_nsw_iso.gds
 
+# straps, buses and via arrays against their current
+CURRENT_CELLS := bhips_psw bhips_psw_inner bhips_nsw bhips_nsw_iso
+check-current:
+	$(PYTHON) -m bhips.checks.current --build $(BUILD) $(CURRENT_CELLS)
+
 # driver bench at every corner and output, on the schematic cells
 .PHONY: driver-bench
 driver-bench: | install
@@ -68,4 +73,5 @@ test: install gds
 	$(MAKE) extract
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-layout
+	$(MAKE) check-current
 	$(MAKE) signoff
