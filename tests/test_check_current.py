@@ -191,6 +191,23 @@ def test_cli_passes_and_fails(tmp_path):
     assert "current: 0 of 1 cells pass" in result.stdout
 
 
+# Cross-section
+def test_narrowest_takes_the_notch_and_the_hole():
+    # A 2 um wire along y with a 0.5 um notch and, higher up, a 0.8 um hole
+    wire = db.Region(db.Box(0, 0, 2000, 10000))
+    wire -= db.Region(db.Box(1500, 2000, 2000, 3000))
+    assert current.narrowest(wire, db.Box(0, 0, 2000, 10000), "y") == 1500
+    wire -= db.Region(db.Box(600, 6000, 1400, 7000))
+    assert current.narrowest(wire, db.Box(0, 0, 2000, 10000), "y") == 1200
+    assert current.narrowest(wire, db.Box(0, 0, 10000, 10000), "x") == 0
+
+
+def test_stack_by_hand():
+    # 1.2 mA of Metal2 plus what two Via2 cuts pass of a 2 mA Metal3
+    assert current.stack([(6.0, 0.0), (2.4, 1.2), (0.8, 2.0)]) == pytest.approx(2.0)
+    assert current.stack([(6.0, 0.0), (1.6, 1.2), (0.8, 2.0)]) == pytest.approx(1.6)
+
+
 # Strip limits
 @pytest.mark.parametrize("width, passes", [(1.0, True), (0.995, False)])
 def test_strap_width_limit(tmp_path, width, passes):

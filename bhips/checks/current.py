@@ -177,8 +177,8 @@ def narrowest(region, box, axis):
     else:
         low, high = box.bottom, box.top
     stops = {low, high}
-    for polygon in clipped.each():
-        for point in polygon.each_point_hull():
+    for edge in clipped.edges().each():
+        for point in (edge.p1, edge.p2):
             coordinate = point.x if axis == "x" else point.y
             if low < coordinate < high:
                 stops.add(coordinate)

@@ -63,6 +63,33 @@ These figures come from `bhips layout` on `build/stage.json`. The bus figures as
 
 The schematic figures at tt agree with the device data (1405 and 4795 Ohm um over W) within 1 %, and C_F with 31 x 75 x 75 um2 at 1.5 fF/um2 (261.6 pF). These R_on figures are at the full supply on every gate, so the inner switches read lower here than at their flying-domain drive. The extraction adds 0.36 to 0.54 Ohm to every switch, 11 to 76 % of its channel resistance, while the sizing assumes the router's budget of 10 %. C_F is smallest at ff, whose capacitor corner (bcs) is the low one.
 
+## Current check
+
+`make check-current` measures the drawn switch cells in `build/gds` and holds every strip, strap, bus and via array to the current it must carry. The geometry comes from the GDS alone. From the plan in `build/layout` the check takes only the switch current, the number of fingers and the port names, so a strap or via column that the generator leaves out is found even when the plan's own figures are right.
+
+Each source and drain strip is followed from its Metal1 up through the straps to the bus they reach. The current leaves the diffusion through the contacts and the Via1 column along the strip, and each strap metal above Metal2 carries the smaller of its own wire limit and what the via columns below it pass. The Metal1 strip itself carries no current along the finger, because its contacts and vias are spread along it. A strap is as wide as its narrowest cross-section between the far end of the finger and the bus. An inner strip must carry 2 I / n and an edge strip I / n, for a switch current I on n fingers. The drain and source buses are found under their TopMetal1 labels (D and S). The bus metals from Metal2 to TopMetal1 carry I in parallel along their narrowest cross-section, and every via array from Metal2 up to TopMetal1 must carry I on its own, because the ports are on TopMetal1. The limits are those of `data/sg13g2_current_limits.toml`.
+
+The figures below come from `make gds check-current` on the cells of `build/stage.json`.
+
+| Cell | Worst strip capacity | Strip current | Bus capacity | Bus via arrays | Bus current |
+|---|---|---|---|---|---|
+| bhips_psw | 2.120 mA | 1.650 mA | 59.8 mA | 184.8 mA | 59.4 mA |
+| bhips_psw_inner | 1.060 mA | 0.636 mA | 64.4 mA | 509.6 mA | 62.3 mA |
+| bhips_nsw | 2.320 mA | 1.636 mA | 46.0 mA | 68.6 mA | 40.9 mA |
+| bhips_nsw_iso | 1.160 mA | 0.432 mA | 46.0 mA | 270.2 mA | 42.3 mA |
+
+You can run the check on any cell that has a plan and a GDS in a build folder with `python -m bhips.checks.current --build DIR CELL ...`, and `--help` prints its rules. Per cell it prints the worst strip with the cuts and strap widths that set its capacity, and each bus with its wire and via array capacity. It exits with 1 when any part carries more than its capacity, and also when it can't measure. A missing or unreadable GDS, plan or limits file, a missing layer, a bus label on no TopMetal1, a strip that reaches no bus and a finger count that differs from the plan are all failures. A failure line names the part, its current and its capacity, and says when a strap has no cuts under it.
+
+A plan that holds a list of `routes` (the stage top cell) is checked against its routed wires and via arrays. Each route gives its net, current and peak, and its wires and vias in um:
+
+```json
+{"net": "VDD", "current_ma": 59.4, "peak_ma": 142.4,
+ "wires": [{"layer": "TopMetal2", "box": [0, 0, 60, 4], "axis": "x", "current_ma": 59.4}],
+ "vias": [{"layer": "TopVia2", "box": [56, 30, 60, 40], "current_ma": 59.4}]}
+```
+
+A wire passes when the drawn metal covers its whole box and the box width across its axis carries its current. A via array passes when the cuts inside its box, each landed on the metal below and above, carry its current. The check prints the worst wire and the worst via array of the cell.
+
 ## Gate driver
 
 `bhips_driver` drives P1 and N1 rail to rail and P2 and N2 inside the flying domain. Each switch turns on through a stack of its turn-on device and a V_DS sense device whose gate is the switch node, so it turns on once its node has moved a threshold towards its rail, and a bypass turns it on a fixed time after its partner is off when the node does not move. [doc/driver.rst](doc/driver.rst) describes the circuit, the driver bench and its results.
@@ -106,9 +133,9 @@ You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspic
 | Command | What it does |
 |---|---|
 | `make` | Installs what is missing into `.venv`, sizes the stage into `build/stage.json`, writes the cell plans and schematics, and draws every cell into `build/gds` |
-| `make test` | Runs the unit tests, `make check-layout` and the whole sign-off, and prints the open items of `signoff/pending` |
+| `make test` | Runs the unit tests, `make check-layout`, `make check-current` and the whole sign-off, and prints the open items of `signoff/pending` |
 
-The other targets are `make stage` (the sizing alone), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
+The other targets are `make stage` (the sizing alone), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
 
 ## Known gaps
 
@@ -124,7 +151,8 @@ The other targets are `make stage` (the sizing alone), `make driver-bench` (the 
 - The switch straps are sized for current, not for resistance, so the extracted wiring is over the sizing's 10 % budget.
 - The junctions of bhips_nsw_iso, between its p-well (B) and the isolation well (ISO) and between ISO and the substrate, are in neither its schematic nor its extracted netlist, because Magic's extraction of the kit has no device for them. A simulation of N2 leaves out their capacitance and any forward conduction.
 - The guard-ring check reads a ring's net only from a label on the ring's own Metal1. The device-list cells (bhips_driver, bhips_precharge) label their nets on the Metal3 tracks, so `make check-layout` covers only the switch cells.
-- No check yet holds the drawn straps and via arrays to their current. The plan's figures are computed from the same rules that the generator draws with.
+- The current check holds the long-term limits of the process specification (11 years at 105 C) only. The peak current of a route is read but not held, because `data/sg13g2_current_limits.toml` has no peak or pulse limit, and the ESD pulse on the pad nets is not checked.
+- The current check takes a bus to be entered on Metal2 and left on TopMetal1. It does not yet hold the gate feed of the switches, and it checks no device-list cell (bhips_driver, bhips_precharge).
 
 ## Sign-off
 
@@ -135,6 +163,7 @@ The planted faults are patches in `tests/faults`, each applied by `signoff` to a
 | Fault | Must fail |
 |---|---|
 | guard_ring: the p+ ring around the NMOS switches is not drawn | `make check-layout`, naming the guard ring |
+| strap_vias: the via columns between the strap metals of the switches are not drawn | `make check-current`, naming the missing Via2 |
 | spacing_cut: the contact space of the switch cells is cut below the kit's rule | drc |
 
 The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, and the pre-charge's and keeper's figures of the tables above. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet.
