@@ -84,7 +84,7 @@ class Drawing:
 
 
 def switch(build, fingers=2, current_ma=2.0, straps=None, widths=None, cuts=None, strip_cuts=None,
-           bus_height=1.0, bus_cuts=None, leave_out=(), labels=("D", "S"), plan_extra=None):
+           bus_height=1.0, bus_cuts=None, leave_out=(), labels=("D", "S"), plan_extra=None, source_height=None):
     """A switch of vertical fingers at a 2 um pitch, sources down to a bus below, drains up to one above."""
     straps = straps or {"Metal2": 1.5}
     cuts = {"Cont": 20, "Via1": 20, "Via2": 20, "Via3": 20, "Via4": 20, "TopVia1": 20, **(cuts or {})}
@@ -119,15 +119,15 @@ def switch(build, fingers=2, current_ma=2.0, straps=None, widths=None, cuts=None
             below = metal
 
     # Buses on every metal with cut arrays between them
-    for y0 in (finger + gap, -gap - bus_height):
-        y1 = y0 + bus_height
+    source_height = source_height or bus_height
+    for y0, y1 in ((finger + gap, finger + gap + bus_height), (-gap - source_height, -gap)):
         for metal in BUS_METALS:
             drawing.box(metal, -1.0, y0, length + 1.0, y1)
         for cut in BUS_CUTS:
             drawing.array(cut, -1.0, y0, length + 1.0, y1, bus_cuts[cut])
     if labels:
         drawing.label("TopMetal1", labels[0], length / 2, finger + gap + bus_height / 2)
-        drawing.label("TopMetal1", labels[1], length / 2, -gap - bus_height / 2)
+        drawing.label("TopMetal1", labels[1], length / 2, -gap - source_height / 2)
 
     # Layers left out whole
     for layer in leave_out:
@@ -271,10 +271,11 @@ def test_strip_capacity_by_hand(tmp_path):
 
 
 # Bus limits
-def wide_switch(build, bus_height=0.5):
+def wide_switch(build, bus_height=0.5, source_height=None):
     # Ten fingers at 11.5 mA; inner strips carry 2.3 mA on two 1 um straps
     return switch(build, fingers=10, current_ma=11.5, straps={"Metal2": 1.0, "Metal3": 1.0},
-                  bus_height=bus_height, bus_cuts={"Via2": 40, "Via3": 40, "Via4": 40, "TopVia1": 12})
+                  bus_height=bus_height, source_height=source_height,
+                  bus_cuts={"Via2": 40, "Via3": 40, "Via4": 40, "TopVia1": 12})
 
 
 def test_bus_capacity_by_hand(tmp_path):
@@ -292,6 +293,12 @@ def test_bus_height_limit(tmp_path, height, passes):
     if not passes:
         assert [problem.split(":")[1].strip() for problem in problems] == ["drain bus D carries 11.500 mA, over its capacity of 11.385 mA",
                                                                           "source bus S carries 11.500 mA, over its capacity of 11.385 mA"]
+
+
+@pytest.mark.parametrize("drain, source, short", [(0.495, 0.5, "drain bus D"), (0.5, 0.495, "source bus S")])
+def test_one_bus_short_both_orders(tmp_path, drain, source, short):
+    problems, _ = check(wide_switch(tmp_path, drain, source))
+    assert problems == [f"FAIL {CELL}: {short} carries 11.500 mA, over its capacity of 11.385 mA"]
 
 
 @pytest.mark.parametrize("cut, count, passes", [("Via3", 29, True), ("Via3", 28, False),
@@ -551,6 +558,18 @@ def test_worst_wire_both_orders(tmp_path, order):
     assert problems == []
     assert f"worst wire, route VDD wire {order.index(0)} on TopMetal2 (0.000, 0.000)-(50.000, 4.000): " \
            "capacity 64.000 mA, current 59.400 mA" in "\n".join(lines)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_via_array_both_orders(tmp_path, order):
+    # Six cuts for 59.4 mA against three cuts for 20 mA
+    arrays = [via_array((0.0, 0.0, 14.0, 2.0), 6), via_array((0.0, 10.0, 14.0, 12.0), 3, current_ma=20.0)]
+    arrays = [arrays[index] for index in order]
+    shapes = [shape for array_shapes, _ in arrays for shape in array_shapes]
+    problems, lines = check(stage(tmp_path, shapes, [route(vias=[entry for _, entry in arrays])]), STAGE)
+    assert problems == []
+    assert f"worst via array, route VDD via array {order.index(0)} on TopVia2 (0.000, 0.000)-(14.000, 2.000): " \
+           "capacity 60.000 mA, current 59.400 mA" in "\n".join(lines)
 
 
 @pytest.mark.parametrize("entry, words", [
