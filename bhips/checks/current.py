@@ -133,9 +133,6 @@ class Drawing:
         self.dbu = layout.dbu
         self.regions = {}
 
-    def has(self, name):
-        return self.layout.find_layer(*LAYERS[name]) is not None
-
     def region(self, name):
         if name not in self.regions:
             index = self.layout.find_layer(*LAYERS[name])
@@ -512,12 +509,8 @@ class RouteCheck:
         name = f"{label} on {layer} {self.span(box)}"
         if not bare.is_empty():
             gap = bare.bbox()
-            part = Part(name, 0.0, current, f"{layer} {width:.3f} um", f"{layer} is missing over {self.span(gap)}")
-            part.uncovered = True
-            return part
-        part = Part(name, capacity, current, f"{layer} {width:.3f} um across {axis}, {capacity:.3f} mA")
-        part.uncovered = False
-        return part
+            return Part(name, 0.0, current, f"{layer} {width:.3f} um", f"{layer} is missing over {self.span(gap)}")
+        return Part(name, capacity, current, f"{layer} {width:.3f} um across {axis}, {capacity:.3f} mA")
 
     def via(self, net, number_, entry):
         label = f"route {net} via array {number_}"
