@@ -64,6 +64,17 @@ class Drawing:
             y = y0 + index * step
             self.box(layer, x - size / 2, y, x + size / 2, y + size)
 
+    def row(self, layer, y, x0, x1, count):
+        # Cuts spread evenly along a horizontal line
+        size = CUT_SIZE[layer]
+        if count <= 0:
+            return
+        step = (x1 - x0 - size) / max(count - 1, 1)
+        assert step >= 2 * size or count == 1, f"{count} {layer} cuts do not fit"
+        for index in range(count):
+            x = x0 + index * step
+            self.box(layer, x, y - size / 2, x + size, y + size / 2)
+
     def array(self, layer, x0, y0, x1, y1, count):
         # Rows of cuts at twice their size, centred in the box
         size = CUT_SIZE[layer]
@@ -84,11 +95,14 @@ class Drawing:
 
 
 def switch(build, fingers=2, current_ma=2.0, straps=None, widths=None, cuts=None, strip_cuts=None,
-           bus_height=1.0, bus_cuts=None, leave_out=(), labels=("D", "S"), plan_extra=None, source_height=None):
-    """A switch of vertical fingers at a 2 um pitch, sources down to a bus below, drains up to one above."""
+           bus_height=1.0, bus_cuts=None, leave_out=(), labels=("D", "S"), plan_extra=None, source_height=None,
+           gate_ma=1.0, gate_height=1.0, gate_cuts=None, stack_cuts=None, gate_label="G", gate_bar=0.6):
+    """A switch of vertical fingers at a 2 um pitch, sources down to a bus below, drains up to one above,
+    and a gate bus on Metal4 and Metal5 fed from a TopMetal1 pad at the left end."""
     straps = straps or {"Metal2": 1.5}
     cuts = {"Cont": 20, "Via1": 20, "Via2": 20, "Via3": 20, "Via4": 20, "TopVia1": 20, **(cuts or {})}
     bus_cuts = {"Via2": 20, "Via3": 20, "Via4": 20, "TopVia1": 4, **(bus_cuts or {})}
+    gate_cuts = {"Cont": 6, "Via1": 3, "Via2": 3, "Via3": 3, "Via4": 8, "TopVia1": 2, **(gate_cuts or {})}
     drawing = Drawing(CELL)
     pitch, finger, gap = 2.0, 10.0, 2.0
     length = fingers * pitch
@@ -129,12 +143,35 @@ def switch(build, fingers=2, current_ma=2.0, straps=None, widths=None, cuts=None
         drawing.label("TopMetal1", labels[0], length / 2, finger + gap + bus_height / 2)
         drawing.label("TopMetal1", labels[1], length / 2, -gap - source_height / 2)
 
+    # Gate bar, its Metal1 strap and a stack under every drain strip
+    drawing.box("GatPoly", 0.6, -1.3, length - 0.6, -0.5)
+    bar_bottom = round(-0.9 - gate_bar / 2, 3)
+    drawing.box("Metal1", 0.6, bar_bottom, length - 0.6, bar_bottom + gate_bar)
+    drawing.row("Cont", -0.9, 0.7, length - 0.7, gate_cuts["Cont"])
+    for stack, index in enumerate(range(1, fingers + 1, 2)):
+        x = index * pitch
+        counts = {**gate_cuts, **(stack_cuts or {}).get(stack, {})}
+        for metal in ("Metal2", "Metal3"):
+            drawing.box(metal, x - 0.6, -1.2, x + 0.6, -0.6)
+        for cut in ("Via1", "Via2", "Via3"):
+            drawing.row(cut, -0.9, x - 0.55, x + 0.55, counts[cut])
+
+    # Gate bus and its pad
+    low, high = -0.9 - gate_height / 2, -0.9 + gate_height / 2
+    for metal in ("Metal4", "Metal5"):
+        drawing.box(metal, -5.0, low, length - 0.6, high)
+    drawing.row("Via4", -0.9, -2.4, length - 0.7, gate_cuts["Via4"])
+    drawing.box("TopMetal1", -5.0, -1.4, -2.5, -0.4)
+    drawing.row("TopVia1", -0.9, -5.0, -2.5, gate_cuts["TopVia1"])
+    if gate_label:
+        drawing.label("TopMetal1", gate_label, -3.75, -0.9)
+
     # Layers left out whole
     for layer in leave_out:
         drawing.layout.delete_layer(drawing.layout.find_layer(*LAYERS[layer]))
 
     drawing.save(build / "gds" / f"{CELL}.gds")
-    plan = {"cell": CELL, "kind": "switch", "current_ma": current_ma, "fingers": fingers,
+    plan = {"cell": CELL, "kind": "switch", "current_ma": current_ma, "gate_current_ma": gate_ma, "fingers": fingers,
             "ports": {"drain": "D", "gate": "G", "source": "S", "body": "VSS"}, **(plan_extra or {})}
     write_plan(build, plan)
     return build
@@ -330,6 +367,92 @@ def test_bus_missing_a_metal_fails(tmp_path):
     assert "no Metal4 along the whole bus" in problems[0]
 
 
+# Gate feed
+def gate_switch(build, **options):
+    # Ten fingers with five stacks, 2 mA of gate current on a 0.5 um gate bus
+    settings = {"gate_ma": 2.0, "gate_height": 0.5, "gate_cuts": {"Cont": 30, "Via4": 20, "TopVia1": 2}, **options}
+    return switch(build, fingers=10, current_ma=11.5, straps={"Metal2": 1.0, "Metal3": 1.0}, bus_height=0.5,
+                  bus_cuts={"Via2": 40, "Via3": 40, "Via4": 40, "TopVia1": 12}, **settings)
+
+
+def test_gate_capacity_by_hand(tmp_path):
+    # Metal5 and Metal4 of 0.5 um at 2 mA/um each, against 15 Via3 cuts (6 mA) and 2 TopVia1 (2.8 mA)
+    problems, lines = check(gate_switch(tmp_path))
+    assert problems == []
+    assert capacity(lines, "gate feed G from TopMetal1") == (2.0, 2.0)
+    assert "wires 2.000 mA, cuts 2.800 mA, along 21.050 um, TopMetal1 0.000 um, TopVia1 2 cuts, Metal5 0.500 um, " \
+           "Via4 20 cuts, Metal4 0.500 um, Via3 15 cuts, Metal3 0.000 um, Via2 15 cuts, Metal2 0.000 um, " \
+           "Via1 15 cuts, Metal1 0.000 um, Cont 30 cuts" in "\n".join(lines)
+
+
+@pytest.mark.parametrize("height, passes", [(0.5, True), (0.495, False)])
+def test_gate_bus_height_limit(tmp_path, height, passes):
+    problems, _ = check(gate_switch(tmp_path, gate_height=height))
+    assert (problems == []) == passes
+    if not passes:
+        assert problems == [f"FAIL {CELL}: gate feed G from TopMetal1 carries 2.000 mA, over its capacity of 1.980 mA"]
+
+
+@pytest.mark.parametrize("cut, stack", [("Via2", 2), ("Via1", 0), ("Via1", 4)])
+def test_gate_stack_cut_total(tmp_path, cut, stack):
+    # Five stacks of one cut pass 2.0 mA, and a stack without its cut leaves 1.6 mA
+    stack_cuts = {index: {cut: 1} for index in range(5)}
+    problems, _ = check(gate_switch(tmp_path, stack_cuts=stack_cuts, gate_cuts={"Cont": 30, "Via4": 20, "TopVia1": 2,
+                                                                                 "Via1": 3, "Via2": 3, "Via3": 3}))
+    assert problems == []
+    stack_cuts[stack][cut] = 0
+    problems, _ = check(gate_switch(tmp_path, stack_cuts=stack_cuts, gate_cuts={"Cont": 30, "Via4": 20, "TopVia1": 2,
+                                                                                 "Via1": 3, "Via2": 3, "Via3": 3}))
+    x = 4.0 * stack + 2.0
+    assert problems == [f"FAIL {CELL}: gate feed G from TopMetal1 carries 2.000 mA, over its capacity of 1.600 mA",
+                        f"FAIL {CELL}: gate stack {stack} at x {x:.3f} um carries 0.400 mA, over its capacity of 0.000 mA "
+                        f"(no {cut} in the stack)"]
+
+
+@pytest.mark.parametrize("stack, count, passes", [(2, 2, True), (2, 1, False), (0, 1, False), (4, 1, False)])
+def test_gate_stack_limit(tmp_path, stack, count, passes):
+    # 2.5 mA on ten fingers puts 0.5 mA on each stack, against 0.4 mA a Via2 cut
+    problems, lines = check(gate_switch(tmp_path, gate_ma=2.5, gate_height=0.65, stack_cuts={stack: {"Via2": count}}))
+    assert (problems == []) == passes
+    x = 4.0 * stack + 2.0
+    if passes:
+        assert f"5 gate stacks, worst gate stack {stack} at x {x:.3f} um: capacity 0.800 mA, current 0.500 mA" in "\n".join(lines)
+    else:
+        assert problems == [f"FAIL {CELL}: gate stack {stack} at x {x:.3f} um carries 0.500 mA, over its capacity of 0.400 mA"]
+
+
+@pytest.mark.parametrize("width, passes", [(0.4, True), (0.395, False)])
+def test_gate_bar_limit(tmp_path, width, passes):
+    # 4 mA on ten fingers sends 0.4 mA along the Metal1 bar from a stack to each gate
+    problems, lines = check(gate_switch(tmp_path, gate_ma=4.0, gate_height=1.0, gate_bar=width,
+                                        gate_cuts={"Cont": 30, "Via4": 20, "TopVia1": 3}))
+    assert (problems == []) == passes
+    if passes:
+        assert "10 gate bar runs, worst gate bar left of stack 0 at x 2.000 um: capacity 0.400 mA, current 0.400 mA" \
+            in "\n".join(lines)
+    else:
+        assert len(problems) == 10 and all("gate bar" in problem and "over its capacity of 0.395 mA" in problem
+                                           for problem in problems)
+
+
+@pytest.mark.parametrize("count, passes", [(2, True), (1, False)])
+def test_gate_pad_cut_limit(tmp_path, count, passes):
+    problems, _ = check(gate_switch(tmp_path, gate_cuts={"Cont": 30, "Via4": 20, "TopVia1": count}))
+    assert (problems == []) == passes
+
+
+def test_gate_without_stacks_fails(tmp_path):
+    # No Via2 in any stack: the gate bus is cut off from the gate bar
+    stack_cuts = {stack: {"Via2": 0} for stack in range(5)}
+    problems, _ = check(gate_switch(tmp_path, stack_cuts=stack_cuts))
+    assert problems == [f"FAIL {CELL}: the gate label G on TopMetal1 reaches no GatPoly"]
+
+
+def test_gate_label_missing_fails(tmp_path):
+    problems, _ = check(switch(tmp_path, gate_label=None))
+    assert problems == [f"FAIL {CELL}: no gate label G on any metal"]
+
+
 # Switch drawn by the project
 def require_klayout():
     if shutil.which("klayout") is None:
@@ -362,8 +485,12 @@ def test_drawn_switch_passes(drawn_switch):
     problems, lines = check(build, "bhips_nsw")
     assert problems == []
     assert capacity(lines, "worst strip") == (plan["strap_capacity_ma"], plan["strip_current_ma"])
-    # The short bus of four fingers is held by its four TopVia1 cuts
-    assert capacity(lines, "drain bus D")[0] == plan["bus_cut_capacity_ma"] == 5.6
+    # The gate bus carries its plan figure, the stacks' Via1 to Via3 hold the feed as a whole
+    assert f"wires {plan['gate_bus_capacity_ma']:.3f} mA" in "\n".join(lines)
+    assert capacity(lines, "gate feed G") == (plan["gate_stacks"] * plan["gate_stack_capacity_ma"], plan["gate_current_ma"])
+    assert capacity(lines, "worst gate stack")[0] == plan["gate_stack_capacity_ma"]
+    # The short bus of four fingers is held by its TopVia1 cuts
+    assert capacity(lines, "drain bus D")[0] == plan["bus_cut_capacity_ma"] < plan["bus_capacity_ma"]
 
 
 def test_drawn_switch_without_strap_vias_fails(drawn_switch, tmp_path):
@@ -418,9 +545,11 @@ def test_missing_plan_fails(tmp_path):
     ("{\"cell\": \"bhips_test_switch\", \"kind\": \"switch\", \"fingers\": 2, "
      "\"ports\": {\"drain\": \"D\", \"source\": \"S\"}}", "no positive current_ma"),
     ("{\"cell\": \"bhips_test_switch\", \"kind\": \"switch\", \"current_ma\": 2.0, \"fingers\": 3, "
-     "\"ports\": {\"drain\": \"D\", \"source\": \"S\"}}", "the plan has 3 fingers"),
+     "\"ports\": {\"drain\": \"D\", \"source\": \"S\", \"gate\": \"G\"}}", "the plan has 3 fingers"),
     ("{\"cell\": \"bhips_test_switch\", \"kind\": \"switch\", \"current_ma\": 2.0, \"fingers\": 2, "
-     "\"ports\": {\"drain\": \"D\"}}", "no drain and source ports"),
+     "\"ports\": {\"drain\": \"D\", \"source\": \"S\"}}", "no drain, source and gate ports"),
+    ("{\"cell\": \"bhips_test_switch\", \"kind\": \"switch\", \"current_ma\": 2.0, \"fingers\": 2, "
+     "\"ports\": {\"drain\": \"D\", \"source\": \"S\", \"gate\": \"G\"}}", "no positive gate_current_ma"),
 ])
 def test_garbled_plan_fails(tmp_path, text, words):
     build = switch(tmp_path)

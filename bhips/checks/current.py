@@ -28,6 +28,13 @@ labels. Each must carry I along its narrowest cross-section on all its metals
 in parallel (a stack entered on Metal2), and every cut array from Metal2 up to
 TopMetal1 must carry I on its own, because the ports are on TopMetal1.
 
+gate: the gate feed is traced from the gate label down to GatPoly. Its metals
+carry the gate current in parallel from the pin to the farthest stack, as a
+stack entered at the pin, and every cut layer of the gate net carries it on its
+own. Each stack (a Metal2 piece of the gate net) carries the share of the
+fingers nearest to it, and the Metal1 bar from a stack to its farthest finger
+on each side carries the share of the fingers on that side.
+
 routes: a routed wire passes when the drawn metal covers its whole box and the
 box width across its axis carries its current. A via array passes when the cuts
 inside its box, each within the metal below and above, carry its current.
@@ -66,6 +73,9 @@ CUT_METALS = {cut: (METALS[index - 1] if index else None, METALS[index]) for ind
 STRAP_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 BUS_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 SHOWN_FAILURES = 10
+
+# Plan key of the gate current
+GATE_CURRENT = "gate_current_ma"
 
 SWITCH_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
                  "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
@@ -201,10 +211,34 @@ def stack(levels):
     return above
 
 
+def trace(drawing, metal, point):
+    """Shapes of the net under a point of a metal, per layer from GatPoly to TopMetal1, merged."""
+    layers = ("GatPoly",) + tuple(name for pair in zip(CUTS[:6], METALS[:6]) for name in pair)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(drawing.layout, drawing.cell, []))
+    regions = {}
+    for name in layers:
+        index = drawing.layout.find_layer(*LAYERS[name])
+        if index is None:
+            raise Failure(f"FAIL {drawing.cell.name}: no {name} layer ({LAYERS[name][0]}/{LAYERS[name][1]}) in {drawing.path}")
+        regions[name] = l2n.make_layer(index, name)
+        l2n.connect(regions[name])
+    for lower, upper in zip(layers, layers[1:]):
+        l2n.connect(regions[lower], regions[upper])
+    l2n.extract_netlist()
+    net = l2n.probe_net(regions[metal], point)
+    if net is None:
+        return None
+    return {name: l2n.shapes_of_net(net, region, True).merged() for name, region in regions.items()}
+
+
 def wire_ma(limits, metal, width_um):
     if width_um <= 0:
         return 0.0
     return limits.wire_ma(metal, width_um)
+
+
+def fingers(count):
+    return f"{count} finger" if count == 1 else f"{count} fingers"
 
 
 def number(value):
@@ -271,8 +305,8 @@ class SwitchCheck:
             raise Failure(f"{self.where()}: the plan has no positive current_ma")
         if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
             raise Failure(f"{self.where()}: the plan has no whole number of fingers")
-        if not isinstance(ports, dict) or not all(isinstance(ports.get(role), str) for role in ("drain", "source")):
-            raise Failure(f"{self.where()}: the plan names no drain and source ports")
+        if not isinstance(ports, dict) or not all(isinstance(ports.get(role), str) for role in ("drain", "source", "gate")):
+            raise Failure(f"{self.where()}: the plan names no drain, source and gate ports")
         return current, fingers, ports
 
     def regions(self):
@@ -303,10 +337,7 @@ class SwitchCheck:
         shapes = shapes.merged()
         if shapes.count() != 1:
             raise Failure(f"{self.where()}: the {role} label {port} sits on {shapes.count()} TopMetal1 shapes, expected one bus")
-        band = shapes.bbox()
-        if band.width() <= band.height():
-            raise Failure(f"{self.where()}: the {role} bus at {self.box_um(band)} does not run along x")
-        return band
+        return shapes.bbox()
 
     def run(self, log):
         d = self.drawing
@@ -327,6 +358,8 @@ class SwitchCheck:
 
         strips = [self.strip(index, regions, buses, current, fingers) for index in range(len(regions))]
         parts = [self.bus_part(role, ports[role], band, current) for role, band in buses.items()]
+        feed, stacks, bars = self.gate_parts(ports)
+        parts.append(feed)
 
         least = worst(strips)
         log(f"current: {self.name} {len(strips)} strips, worst {least.text()}")
@@ -334,7 +367,12 @@ class SwitchCheck:
         for part in parts:
             log(f"current: {self.name} {part.text()}")
             log(f"current:     {part.details}")
-        return [part.failure(self.name) for part in strips + parts if not part.passes()]
+        for kind, group in (("gate stacks", stacks), ("gate bar runs", bars)):
+            if group:
+                least = worst(group)
+                log(f"current: {self.name} {len(group)} {kind}, worst {least.text()}")
+                log(f"current:     {least.details}")
+        return [part.failure(self.name) for part in strips + parts + stacks + bars if not part.passes()]
 
     def window(self, index, regions):
         # Columns end halfway to the next strip
@@ -458,6 +496,122 @@ class SwitchCheck:
         empty = [metal for metal in BUS_METALS if widths[metal] <= 0]
         note = f"no {', '.join(empty)} along the whole bus" if empty else ""
         return Part(f"{role} bus {port}", capacity, current, ", ".join(details), note)
+
+
+    def gate_parts(self, ports):
+        d = self.drawing
+        current = self.plan.get(GATE_CURRENT)
+        if not number(current) or current <= 0:
+            raise Failure(f"{self.where()}: the plan has no positive {GATE_CURRENT}")
+        port = ports["gate"]
+
+        # Gate label on the highest metal that holds one
+        for metal in reversed(METALS[:6]):
+            labels = [label for label in d.labels(metal) if label.string == port]
+            if labels:
+                break
+        else:
+            raise Failure(f"{self.where()}: no gate label {port} on any metal")
+        if len(labels) > 1:
+            raise Failure(f"{self.where()}: {len(labels)} gate labels {port} on {metal}, expected one")
+        label = labels[0]
+        point = db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)
+        pad = d.region(metal).overlapping(db.Region(point))
+        if pad.is_empty():
+            raise Failure(f"{self.where()}: the gate label {port} sits on no {metal}")
+        net = trace(d, metal, db.Point(label.x, label.y))
+        if net is None or net["GatPoly"].is_empty():
+            raise Failure(f"{self.where()}: the gate label {port} on {metal} reaches no GatPoly")
+
+        # Feed from the pad to the farthest stack, or along the contacts when there is none
+        chain = METALS[:METALS.index(metal) + 1]
+        far = net["Via1"] if not net["Via1"].is_empty() else net["Cont"]
+        if far.is_empty():
+            raise Failure(f"{self.where()}: the gate net of {port} has no Cont")
+        extent = far.bbox()
+        pad_box = pad.bbox()
+        left = min(pad_box.right, extent.left)
+        right = max(pad_box.left, extent.right)
+        cell_box = d.cell.bbox()
+        span = db.Box(left, cell_box.bottom, max(right, left + 1), cell_box.top)
+
+        # Stack from the port down, and every cut layer on its own
+        widths = {}
+        counts = {}
+        for name in chain:
+            manhattan(net[name], f"{self.where()}: {name} of the gate feed")
+            widths[name] = d.um(narrowest(net[name], span, "x"))
+            counts[CUT_BELOW[name]] = net[CUT_BELOW[name]].count()
+        levels = [(math.inf, wire_ma(self.limits, metal, widths[metal]))]
+        for upper, lower in zip(reversed(chain), list(reversed(chain))[1:]):
+            cut = CUT_BELOW[upper]
+            levels.append((self.limits.cut_ma(cut, counts[cut]), wire_ma(self.limits, lower, widths[lower])))
+        wires = stack(levels)
+        cuts = min(self.limits.cut_ma(cut, count) for cut, count in counts.items())
+        capacity = min(wires, cuts)
+
+        details = [f"wires {wires:.3f} mA, cuts {cuts:.3f} mA, along {d.um(span.width()):.3f} um"]
+        for name in reversed(chain):
+            details.append(f"{name} {widths[name]:.3f} um")
+            cut = CUT_BELOW[name]
+            details.append(f"{cut} {counts[cut]} cuts")
+        missing = [cut for cut, count in counts.items() if count == 0]
+        note = f"no {', '.join(missing)} cuts on the gate net" if missing else ""
+        feed = Part(f"gate feed {port} from {metal}", capacity, current, ", ".join(details), note)
+        if metal == "Metal1":
+            return feed, [], []
+        stacks, bars = self.gate_stacks(net, chain, current)
+        return feed, stacks, bars
+
+    def gate_stacks(self, net, chain, current):
+        """Every stack from the gate bus down to Metal1 against the fingers nearest to it, and the
+        Metal1 bar from each stack out to its farthest finger."""
+        d = self.drawing
+        channels = sorted((polygon.bbox() for polygon in (d.region("Activ") & d.region("GatPoly")).merged().each()),
+                          key=lambda box: box.center().x)
+        per_finger = current / len(channels)
+
+        # Stacks are the Metal2 pieces of the gate net, with the cuts in their footprint
+        footprints = sorted((polygon.bbox() for polygon in net["Metal2"].each()), key=lambda box: box.center().x)
+        if not footprints:
+            raise Failure(f"{self.where()}: the gate net has no Metal2 stack down to its Metal1")
+        cuts = [CUT_BELOW[metal] for metal in chain[1:] if metal in ("Metal2", "Metal3", "Metal4")]
+        centres = [box.center().x for box in footprints]
+        fed = [[] for _ in footprints]
+        for channel in channels:
+            nearest = min(range(len(centres)), key=lambda index: abs(centres[index] - channel.center().x))
+            fed[nearest].append(channel)
+
+        stacks = []
+        bars = []
+        metal1 = net["Metal1"]
+        cell_box = d.cell.bbox()
+        for index, footprint in enumerate(footprints):
+            x = d.um(footprint.center().x)
+            counts = {cut: net[cut].inside(db.Region(footprint)).count() for cut in cuts}
+            capacity = min(self.limits.cut_ma(cut, count) for cut, count in counts.items())
+            details = ", ".join(f"{cut} {count} cuts" for cut, count in counts.items())
+            empty = [cut for cut, count in counts.items() if count == 0]
+            note = f"no {', '.join(empty)} in the stack" if empty else ""
+            stacks.append(Part(f"gate stack {index} at x {x:.3f} um", capacity, per_finger * len(fed[index]),
+                               f"{details}, feeds {fingers(len(fed[index]))}", note))
+
+            # Metal1 bar to the fingers on each side
+            centre = footprint.center().x
+            for side, group in (("left", [box for box in fed[index] if box.center().x < centre]),
+                                ("right", [box for box in fed[index] if box.center().x >= centre])):
+                if not group:
+                    continue
+                if side == "left":
+                    run = db.Box(min(box.left for box in group), cell_box.bottom, centre, cell_box.top)
+                else:
+                    run = db.Box(centre, cell_box.bottom, max(box.right for box in group), cell_box.top)
+                width = d.um(narrowest(metal1, run, "x"))
+                capacity = wire_ma(self.limits, "Metal1", width)
+                bars.append(Part(f"gate bar {side} of stack {index} at x {x:.3f} um", capacity,
+                                 per_finger * len(group), f"Metal1 {width:.3f} um over {d.um(run.width()):.3f} um, "
+                                 f"feeds {fingers(len(group))}"))
+        return stacks, bars
 
 
 class RouteCheck:

@@ -100,20 +100,31 @@ The schematic figures at tt agree with the device data (1405 and 4795 Ohm um ove
 
 ## Current check
 
-`make check-current` measures the drawn switch cells in `build/gds` and holds every strip, strap, bus and via array to the current it must carry. The geometry comes from the GDS alone. From the plan in `build/layout` the check takes only the switch current, the number of fingers and the port names, so a strap or via column that the generator leaves out is found even when the plan's own figures are right.
+`make check-current` measures the drawn switch cells in `build/gds` and holds every strip, strap, bus, gate feed and via array to the current it must carry. The geometry comes from the GDS alone. From the plan in `build/layout` the check takes only the switch current, the gate current, the number of fingers and the port names, so a strap, stack or via column that the generator leaves out is found even when the plan's own figures are right.
 
-Each source and drain strip is followed from its Metal1 up through the straps to the bus they reach. The current leaves the diffusion through the contacts and the Via1 column along the strip, and each strap metal above Metal2 carries the smaller of its own wire limit and what the via columns below it pass. The Metal1 strip itself carries no current along the finger, because its contacts and vias are spread along it. A strap is as wide as its narrowest cross-section between the far end of the finger and the bus. An inner strip must carry 2 I / n and an edge strip I / n, for a switch current I on n fingers. The drain and source buses are found under their TopMetal1 labels (D and S). The bus metals from Metal2 to TopMetal1 carry I in parallel along their narrowest cross-section, and every via array from Metal2 up to TopMetal1 must carry I on its own, because the ports are on TopMetal1. The limits are those of `data/sg13g2_current_limits.toml`.
+Each source and drain strip is followed from its Metal1 up through the straps to the bus they reach. The current leaves the diffusion through the contacts and the Via1 column along the strip, and each strap metal above Metal2 carries the smaller of its own wire limit and what the via columns below it pass. The Metal1 strip itself carries no current along the finger, because its contacts and vias are spread along it. A strap is as wide as its narrowest cross-section between the far end of the finger and the bus. An inner strip must carry 2 I / n and an edge strip I / n, for a switch current I on n fingers. The drain and source buses are found under their TopMetal1 labels (D and S). The bus metals from Metal2 to TopMetal1 carry I in parallel along their narrowest cross-section, and every via array from Metal2 up to TopMetal1 must carry I on its own, because the ports are on TopMetal1.
+
+The gate feed is traced from the G pin through every shape connected to it down to the poly. The gate bus carries the whole gate current from the pin to the farthest stack, on its metals in parallel, and every cut layer of the gate net from TopVia1 down to the contacts must carry the whole gate current on its own. Each stack (a Metal2 pad of the gate net) must carry the share of the fingers nearest to it, and the Metal1 bar from a stack out to its farthest finger on each side must carry the share of the fingers on that side. The poly carries nothing in the check, because the limits give none for it. The limits are those of `data/sg13g2_current_limits.toml`.
 
 The figures below come from `make gds check-current` on the cells of `build/stage.json`.
 
 | Cell | Worst strip capacity | Strip current | Bus capacity | Bus via arrays | Bus current |
 |---|---|---|---|---|---|
-| bhips_psw | 2.120 mA | 1.650 mA | 59.8 mA | 184.8 mA | 59.4 mA |
-| bhips_psw_inner | 1.060 mA | 0.636 mA | 64.4 mA | 509.6 mA | 62.3 mA |
-| bhips_nsw | 2.320 mA | 1.636 mA | 46.0 mA | 68.6 mA | 40.9 mA |
-| bhips_nsw_iso | 1.160 mA | 0.432 mA | 46.0 mA | 270.2 mA | 42.3 mA |
+| bhips_psw | 2.120 mA | 1.650 mA | 92.0 mA | 352.8 mA | 59.4 mA |
+| bhips_psw_inner | 1.060 mA | 0.636 mA | 92.0 mA | 968.8 mA | 62.3 mA |
+| bhips_nsw | 2.320 mA | 1.636 mA | 92.0 mA | 263.2 mA | 40.9 mA |
+| bhips_nsw_iso | 1.160 mA | 0.432 mA | 92.0 mA | 1036.0 mA | 42.3 mA |
 
-You can run the check on any cell that has a plan and a GDS in a build folder with `python -m bhips.checks.current --build DIR CELL ...`, and `--help` prints its rules. Per cell it prints the worst strip with the cuts and strap widths that set its capacity, and each bus with its wire and via array capacity. It exits with 1 when any part carries more than its capacity, and also when it can't measure. A missing or unreadable GDS, plan or limits file, a missing layer, a bus label on no TopMetal1, a strip that reaches no bus and a finger count that differs from the plan are all failures. A failure line names the part, its current and its capacity, and says when a strap has no cuts under it.
+| Cell | Gate bus | Weakest cut layer | Gate current | Worst stack capacity | Stack current | Worst bar capacity | Bar current |
+|---|---|---|---|---|---|---|---|
+| bhips_psw | 20.4 mA | 21.0 mA (TopVia1) | 20.4 mA | 0.8 mA | 0.567 mA | 0.36 mA | 0.283 mA |
+| bhips_psw_inner | 24.4 mA | 25.2 mA (TopVia1) | 24.1 mA | 0.4 mA | 0.246 mA | 0.36 mA | 0.123 mA |
+| bhips_nsw | 8.4 mA | 8.4 mA (TopVia1) | 8.1 mA | 0.4 mA | 0.324 mA | 0.36 mA | 0.162 mA |
+| bhips_nsw_iso | 13.6 mA | 16.8 mA (TopVia1) | 13.4 mA | 0.4 mA | 0.137 mA | 0.36 mA | 0.068 mA |
+
+These agree with the figures of the plans above. The gate bus of bhips_psw is sized exactly to its current, so it passes with no margin.
+
+You can run the check on any cell that has a plan and a GDS in a build folder with `python -m bhips.checks.current --build DIR CELL ...`, and `--help` prints its rules. Per cell it prints the worst strip with the cuts and strap widths that set its capacity, each bus with its wire and via array capacity, the gate feed with the width and cuts of each layer, and the worst gate stack and bar run. It exits with 1 when any part carries more than its capacity, and also when it can't measure. A missing or unreadable GDS, plan or limits file, a missing layer, a missing current in the plan, a bus or gate label on no metal, a strip that reaches no bus, a gate pin that reaches no poly and a finger count that differs from the plan are all failures. A failure line names the part, its current and its capacity, and says when a strap or stack has no cuts.
 
 A plan that holds a list of `routes` (the stage top cell) is checked against its routed wires and via arrays. Each route gives its net, current and peak, and its wires and vias in um:
 
@@ -187,7 +198,7 @@ The other targets are `make stage` (the sizing alone), `make driver-bench` (the 
 - The junctions of bhips_nsw_iso, between its p-well (B) and the isolation well (ISO) and between ISO and the substrate, are in neither its schematic nor its extracted netlist, because Magic's extraction of the kit has no device for them. A simulation of N2 leaves out their capacitance and any forward conduction.
 - The guard-ring check reads a ring's net only from a label on the ring's own Metal1. The device-list cells (bhips_driver, bhips_precharge) label their nets on the Metal3 tracks, so `make check-layout` covers only the switch cells.
 - The current check holds the long-term limits of the process specification (11 years at 105 C) only. The peak current of a route is read but not held, because `data/sg13g2_current_limits.toml` has no peak or pulse limit, and the ESD pulse on the pad nets is not checked.
-- The current check takes a bus to be entered on Metal2 and left on TopMetal1. It does not yet hold the gate feed of the switches, and it checks no device-list cell (bhips_driver, bhips_precharge).
+- The current check takes a bus to be entered on Metal2 and left on TopMetal1, and the gate bus to carry the whole gate current up to its farthest stack. It checks no device-list cell (bhips_driver, bhips_precharge).
 
 ## Sign-off
 
