@@ -8,7 +8,7 @@ BUILD ?= build
 CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf bhips_driver bhips_divider bhips_precharge bhips_stage
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install devices stage views gds extract measure check-layout check-current test signoff
+.PHONY: all install devices stage views gds extract measure check-layout check-current check-mim test signoff
 
 all: install gds
 
@@ -61,6 +61,11 @@ WIRING_NETLISTS ?= $(foreach cell,$(SWITCH_CELLS),$(BUILD)/extracted/$(cell).spi
 wiring: | install
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m bhips.wiring --stage $(SIZES) --netlist $(WIRING_NETLISTS)
 
+# MIM of the stage against the kit's limits, in place of signoff's MIM.gR, which counts the MIM
+# of every listed cell together (signoff/pending)
+check-mim:
+	$(PYTHON) -m bhips.checks.mim $(BUILD)/gds/bhips_stage.gds
+
 # straps, buses and via arrays against their current
 CURRENT_CELLS := bhips_psw bhips_psw_inner bhips_nsw bhips_nsw_iso bhips_stage
 check-current:
@@ -81,4 +86,5 @@ test: install gds
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-layout
 	$(MAKE) check-current
+	$(MAKE) check-mim
 	$(MAKE) signoff

@@ -56,7 +56,10 @@ def main(plan_path, gds_path):
         for cell in list(layout.each_cell()):
             if cell.cell_index() != top.cell_index():
                 layout.delete_cell(cell.cell_index())
-        plan["routes"] = sorted(routes.board.routes.values(), key=lambda entry: entry["net"])
+        plan["routes"] = []
+        for net, entry in sorted(routes.board.routes.items()):
+            currents = plan["nets"][net]
+            plan["routes"].append({"net": net, "current_ma": currents["rms_ma"], "peak_ma": currents["peak_ma"], **entry})
         with open(plan_path, "w") as handle:
             json.dump(plan, handle, indent=2)
             handle.write("\n")
