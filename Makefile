@@ -5,7 +5,7 @@ SPEC ?= tests/cases/pa_driver.toml
 DEVICES ?= data/sg13g2_devices.json
 SIZES ?= $(BUILD)/stage.json
 BUILD ?= build
-CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf bhips_driver bhips_divider bhips_precharge
+CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf bhips_driver bhips_divider bhips_precharge bhips_decap
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all install devices stage views gds extract measure check-layout test signoff

@@ -11,9 +11,10 @@ def layout_command(arguments):
     if arguments.sizes.endswith(".json"):
         from bhips import driver
         driver.write_views(arguments.sizes, arguments.build)
-        from bhips import divider, precharge
+        from bhips import decoupling, divider, precharge
         divider.write_views(arguments.sizes, arguments.build)
         precharge.write_views(arguments.sizes, arguments.build)
+        decoupling.write_views(arguments.sizes, arguments.build)
     return 0
 
 

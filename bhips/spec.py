@@ -59,10 +59,20 @@ SCHEMA = {
         "hold_mv": POSITIVE,
         "standing_ua": NONNEGATIVE,
     },
+    "decoupling": {
+        "bond_wire_nh": POSITIVE,
+        "gate_ff_um2": POSITIVE,
+        "edge_ff_um": NONNEGATIVE,
+        "corner_spread": FRACTION,
+        "channel_ohm_sq": POSITIVE,
+        "driver_share": FRACTION,
+        "driver_draw_ps": POSITIVE,
+        "resistance_share": FRACTION,
+    },
 }
 
 # sections that only some designs hold; the code that reads one fails without it
-OPTIONAL_SECTIONS = {"divider", "precharge", "keeper"}
+OPTIONAL_SECTIONS = {"divider", "precharge", "keeper", "decoupling"}
 
 FLYING_SUPPLIES = ("inductor", "keeper")
 

@@ -90,6 +90,17 @@ BAD = [
     ("zero hold", "hold_mv = 100.0", "hold_mv = 0.0", "keeper.hold_mv must be positive"),
     ("negative standing draw", "standing_ua = 727.0", "standing_ua = -727.0", "keeper.standing_ua must not be negative"),
     ("unknown keeper key", "standing_ua = 727.0", "standing_ua = 727.0\nstanding_typo = 1.0", "unknown key keeper.standing_typo"),
+    ("zero bond wire inductance", "bond_wire_nh = 1.0", "bond_wire_nh = 0.0", "decoupling.bond_wire_nh must be positive"),
+    ("zero gate capacitance", "gate_ff_um2 = 4.37", "gate_ff_um2 = 0.0", "decoupling.gate_ff_um2 must be positive"),
+    ("negative edge capacitance", "edge_ff_um = 0.64", "edge_ff_um = -0.64", "decoupling.edge_ff_um must not be negative"),
+    ("corner spread of one", "corner_spread = 0.05", "corner_spread = 1.0", "decoupling.corner_spread must lie in"),
+    ("text for the channel sheet", "channel_ohm_sq = 5120.0", 'channel_ohm_sq = "5.1 kOhm"', "decoupling.channel_ohm_sq must be a number"),
+    ("zero channel sheet", "channel_ohm_sq = 5120.0", "channel_ohm_sq = 0.0", "decoupling.channel_ohm_sq must be positive"),
+    ("driver share over one", "driver_share = 0.5", "driver_share = 1.5", "decoupling.driver_share must lie in"),
+    ("zero driver draw time", "driver_draw_ps = 150.0", "driver_draw_ps = 0.0", "decoupling.driver_draw_ps must be positive"),
+    ("negative resistance share", "resistance_share = 0.25", "resistance_share = -0.25", "decoupling.resistance_share must lie in"),
+    ("missing decoupling key", "resistance_share = 0.25\n", "\n", "missing key decoupling.resistance_share"),
+    ("unknown decoupling key", "resistance_share = 0.25", "resistance_share = 0.25\nresistance_typo = 1.0", "unknown key decoupling.resistance_typo"),
 ]
 
 

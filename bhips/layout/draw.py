@@ -8,11 +8,12 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 import klayout.db as db  # noqa: E402
 
 from bhips.layout.capacitor import draw_capacitor  # noqa: E402
+from bhips.layout.decap import draw_decap  # noqa: E402
 from bhips.layout.devices import draw_devices  # noqa: E402
 from bhips.layout.resistor import draw_divider  # noqa: E402
 from bhips.layout.switch import draw_switch  # noqa: E402
 
-DRAWERS = {"switch": draw_switch, "capacitor": draw_capacitor, "devices": draw_devices, "divider": draw_divider}
+DRAWERS = {"switch": draw_switch, "capacitor": draw_capacitor, "devices": draw_devices, "divider": draw_divider, "decap": draw_decap}
 
 
 def read(plan_path):

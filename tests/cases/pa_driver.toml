@@ -127,3 +127,22 @@ sense_switch_um = 20.0
 hold_mv = 100.0
 # the keeper's own draw from VDD while it returns 18 mA, an operating point of the schematic at tt
 standing_ua = 727.0
+
+# On-chip hv NMOS decoupling from VDD to VSS, sized against drive.bounce_mv by bhips/decoupling.py
+[decoupling]
+# each bond wire of the power bench, in series with board.bond_wire_ohm
+bond_wire_nh = 1.0
+# sg13_hv_nmos with the gate at 3.3 V, small-signal at tt: gate area, and the edges per um of width
+gate_ff_um2 = 4.37
+edge_ff_um = 0.64
+# ss holds 4.3 % less than tt; every corner but tt is taken this far under
+corner_spread = 0.05
+# channel sheet resistance at V_GS = VDD, the highest of the corners (ss, 125 C)
+channel_ohm_sq = 5120.0
+# P1's gate is charged from VDD as P1 turns on and N1's as P1 turns off, and the drivers' own
+# stages switch at both edges, so each PWM_A edge takes about half of their charge a period
+driver_share = 0.5
+# time over which the drivers take it, the turn-off that their last stages are sized for
+driver_draw_ps = 150.0
+# the capacitor's series resistance against the loop's
+resistance_share = 0.25
