@@ -19,7 +19,7 @@ DEVICE = "sg13_hv_nmos"
 ROOT = Path(__file__).resolve().parent.parent
 
 # width of bhips_stage until the lead fixes it
-STAGE_WIDTH_UM = 960.0
+STAGE_WIDTH_UM = 1000.0
 
 # gate lengths and finger widths the plan chooses from
 LENGTHS_UM = tuple(2.0 + 0.5 * index for index in range(17))

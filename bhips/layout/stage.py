@@ -453,10 +453,13 @@ def draw_stage(layout, top, plan, folder):
 def stripes_over(left, right):
     """Equal stripes across a span, none wider than the widest metal that needs no slit."""
     count = max(1, math.ceil((right - left + STRIPE_GAP) / (STRIPE + STRIPE_GAP) - 1e-9))
-    width = math.floor((right - left - (count - 1) * STRIPE_GAP) / count / GRID + 1e-6) * GRID
-    stripes = [(grid(left + index * (width + STRIPE_GAP)), grid(left + index * (width + STRIPE_GAP) + width)) for index in range(count)]
-    stripes[-1] = (stripes[-1][0], grid(right))
-    return stripes
+    while True:
+        width = math.floor((right - left - (count - 1) * STRIPE_GAP) / count / GRID + 1e-6) * GRID
+        stripes = [(grid(left + index * (width + STRIPE_GAP)), grid(left + index * (width + STRIPE_GAP) + width)) for index in range(count)]
+        stripes[-1] = (stripes[-1][0], grid(right))
+        if stripes[-1][1] - stripes[-1][0] <= STRIPE + 1e-9:
+            return stripes
+        count += 1
 
 
 def plan_role(plan, role):
