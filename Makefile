@@ -66,6 +66,14 @@ wiring: | install
 check-mim:
 	$(PYTHON) -m bhips.checks.mim $(BUILD)/gds/bhips_stage.gds
 
+# wiring resistance of the stage's switch paths, from a resistance extraction of the stage without
+# its decoupling, whose own resistance extraction does not end (signoff/bhips.toml)
+.PHONY: wiring-stage
+wiring-stage: | install
+	$(PYTHON) -m bhips.wiring_stage --build $(BUILD) --out $(BUILD)/wiring
+	cd $(BUILD)/wiring && signoff extract signoff/bhips.toml bhips_stage
+	$(MAKE) wiring WIRING_NETLISTS=$(BUILD)/wiring/build/extracted/bhips_stage.spice
+
 # straps, buses and via arrays against their current
 CURRENT_CELLS := bhips_psw bhips_psw_inner bhips_nsw bhips_nsw_iso bhips_stage
 check-current:

@@ -44,6 +44,8 @@ def main(plan_path, gds_path):
     if plan["kind"] == "stage":
         # the stage places the drawn cells, which keep their names, and writes its routes into its plan
         routes = DRAWERS["stage"](layout, top, plan, os.path.dirname(gds_path) or ".")
+        decap = routes.placed["xdec"].box
+        plan["decap_box_um"] = [round(value, 4) for value in (decap.left, decap.bottom, decap.right, decap.top)]
 
         # flatten, because the kit's deck counts the MIM of a placed cell twice against MIM.gR;
         # the cells' own port labels go first, so only the stage's pins stay labelled

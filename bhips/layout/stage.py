@@ -446,8 +446,9 @@ def draw_stage(layout, top, plan, folder):
     driver = put("xdrv", EDGE + SPINE + SPINE_GAP, driver_y)
     width = max(width, driver.box.right + SPINE_GAP + SPINE + EDGE, divider.box.right + SPINE_GAP + SPINE + EDGE)
 
-    routes = route(board, plan, placed, roles, width)
-    return routes
+    router = route(board, plan, placed, roles, width)
+    router.placed = placed
+    return router
 
 
 def stripes_over(left, right):
@@ -668,10 +669,11 @@ def route(board, plan, placed, roles, width):
             board.wire("TopMetal1", top_metal, "CFB", share, "y", allow=[upper])
             board.via("Metal5", box(left, upper.top, right, top_metal.top), "CFB", share)
 
-    # labels of the power pins on the bottom edge, and of the capacitor's plates between the
-    # straps of each pair of switches
+    # labels of the power pins on the bottom edge under their switches, and of the capacitor's
+    # plates between the straps of each pair of switches
+    pin_x = {"VDD": lower["P1"].center().x, "SW": bottom_bars["SW"].center().x, "VSS": lower["N1"].center().x}
     for net, shape in bottom_bars.items():
-        label(board, net, "TopMetal2", shape.center().x, PIN_LENGTH / 2)
+        label(board, net, "TopMetal2", pin_x[net], PIN_LENGTH / 2)
     for net, layer, pair, y in (("CFT", "TopMetal1", (p1, p2), plate_bottom + 1.0), ("CFB", "Metal5", (n2, n1), cf.box.bottom + 1.0)):
         x = (pair[0].box.right + pair[1].box.left) / 2
         _, plate = cf.pin(net, layer)

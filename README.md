@@ -120,12 +120,23 @@ The figures below come from `make extract` and `make wiring` on the four switch 
 
 | Switch | Cell | Drain | Source | Path | Channel | Share | Budget |
 |---|---|---|---|---|---|---|---|
-| P1 | bhips_psw | 0.176 Ohm | 0.179 Ohm | 0.355 Ohm | 5.298 Ohm | 6.70 % | 0.530 Ohm |
-| P2 | bhips_psw_inner | 0.194 Ohm | 0.196 Ohm | 0.389 Ohm | 3.724 Ohm | 10.46 %, over | 0.372 Ohm |
-| N1 | bhips_nsw | 0.262 Ohm | 0.264 Ohm | 0.526 Ohm | 4.220 Ohm | 12.46 %, over | 0.422 Ohm |
-| N2 | bhips_nsw_iso | 0.280 Ohm | 0.282 Ohm | 0.563 Ohm | 2.730 Ohm | 20.61 %, over | 0.273 Ohm |
+| P1 | bhips_psw | 0.080 Ohm | 0.092 Ohm | 0.172 Ohm | 5.298 Ohm | 3.25 % | 0.530 Ohm |
+| P2 | bhips_psw_inner | 0.072 Ohm | 0.083 Ohm | 0.155 Ohm | 3.724 Ohm | 4.16 % | 0.372 Ohm |
+| N1 | bhips_nsw | 0.112 Ohm | 0.119 Ohm | 0.231 Ohm | 4.220 Ohm | 5.48 % | 0.422 Ohm |
+| N2 | bhips_nsw_iso | 0.075 Ohm | 0.081 Ohm | 0.156 Ohm | 2.730 Ohm | 5.71 % | 0.273 Ohm |
 
-The paths agree within 0.03 Ohm with what the extraction adds to R_on in the measured table above. An ngspice operating point of the bhips_psw network with the same currents gave 0.17630 and 0.17888 Ohm, the same as the command to five digits. `tests/test_wiring.py` holds the command to hand-computed ladder, star and small stage networks, and to ngspice on a comb with loops within 1 %.
+In the stage each path runs from its pin or plate label to its fingers: P1 from VDD under P1 to CFT on C_F's bottom row between P1 and P2, P2 from there to SW under P2 and N2, N2 from SW to CFB on C_F's bottom edge between N2 and N1, and N1 from there to VSS under N1. signoff extracts bhips_stage with capacitance only, because the resistance extraction of its decoupling does not end, so `make wiring-stage` writes the stage without bhips_decap into `build/wiring`, extracts it there with `signoff extract` and resistance, and runs the command on it. The decoupling sits only in parallel with VDD and VSS, off every switch path. The figures below come from `make wiring-stage` on the stage of this commit.
+
+| Switch | Drain | Source | Path | Channel | Share | Budget, and what the sizing assumed |
+|---|---|---|---|---|---|---|
+| P1 | 0.078 Ohm | 0.179 Ohm | 0.258 Ohm | 5.298 Ohm | 4.86 % | 0.530 Ohm |
+| P2 | 0.099 Ohm | 0.049 Ohm | 0.148 Ohm | 3.724 Ohm | 3.97 % | 0.372 Ohm |
+| N2 | 0.088 Ohm | 0.074 Ohm | 0.162 Ohm | 2.730 Ohm | 5.94 % | 0.273 Ohm |
+| N1 | 0.155 Ohm | 0.232 Ohm | 0.387 Ohm | 4.220 Ohm | 9.17 % | 0.422 Ohm |
+
+N1 has the least margin: its source side runs through its stripes and the bottom bar to the VSS pin, and its drain side through the Metal5 stripes into C_F. The cell figures of the switches alone follow.
+
+On the bhips_psw of the switch design before the gate bus, an ngspice operating point of its network with the same currents gave 0.17630 and 0.17888 Ohm, the same as the command to five digits. `tests/test_wiring.py` holds the command to hand-computed ladder, star and small stage networks, and to ngspice on a comb with loops within 1 %.
 
 ## Current check
 
@@ -201,6 +212,27 @@ The locked divider_ratio row names bhips_stage, so `signoff run` leaves it unmea
 
 On the extracted cells the hold is void at every corner, because the extracted bhips_driver passes none of the 0.81 ns PWM pulses at 450 MHz and the inner drivers draw under 0.4 mA. At ss the schematic drivers draw only 2.4 mA. The keeper costs 2.4 mW of its own bias at tt on top of the (VDD - V_CF) times its current, 32.3 mW in all, which the loss model counts.
 
+## Stage top cell
+
+`bhips_stage` is the stage laid out whole: P1, P2, N1 and N2 in a row, C_F over them, the pre-charge and the divider beside C_F, the gate driver on top and 1.08 nF of hv MOS decoupling (`bhips_decap`) along the bottom edge. Every size comes from `build/stage.json`. The schematic is hierarchical, one line for each cell, so LVS compares every device of every cell. The project's own router joins the cells on TopMetal2 and TopMetal1, with every wire and cut array sized for the RMS current of its branch, and writes its routes into the plan for `make check-current`. [doc/stage.rst](doc/stage.rst) describes the floorplan, the pins and the router.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| stage_area (bhips_stage.area_um2) | 955,340 um2, 1014.8 x 941.4 um | at most 1.2 mm2 | signoff run, lvs |
+| MIM of the stage | 174,375 um2 in 31 units of 5,625 um2 | at most 174,800 um2, and 5,625 um2 a device | make check-mim |
+| worst routed wire | 41.25 mA in 45.0 mA (CFT to the pre-charge, TopMetal1) | its capacity | make check-current |
+| worst routed cut array | 21.9 mA in 22.4 mA (VDD into the driver, TopVia1) | its capacity | make check-current |
+
+The decoupling is sized so that V(VDD) - V(VSS) in the stage moves by at most 100 mV after an edge of P1, until P1 switches again, with 1 nH and 0.1 Ohm bond wires on VDD and on VSS. `bhips/decoupling.py` solves the series RLC step response of that loop with the edge current and the rail drivers' charge at every corner and output, and picks the least number of rows that holds 100 mV.
+
+| Corner | 1.2 V | 2.4 V | 1.2 V, switching stopped | 2.4 V, switching stopped |
+|---|---|---|---|---|
+| tt | 63.2 mV | 72.4 mV | 99.2 mV | 150.8 mV |
+| ss | 29.9 mV | 62.1 mV | 59.9 mV | 102.9 mV |
+| ff | 99.3 mV | 81.7 mV | 139.0 mV | 202.5 mV |
+
+These are the hand figures of the plan from `make views`. The last two columns let the loop ring out as if the stage stopped switching after the edge, which the 100 mV is not held to.
+
 ## Use
 
 You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspice and `signoff`), Python 3.11 and `PDK_ROOT` set to the folder that holds ihp-sg13g2.
@@ -217,13 +249,14 @@ The other targets are `make stage` (the sizing alone), `make driver-bench` (the 
 - The sizing's model takes every edge as instant. A transient of the stage at the chosen widths shows the kit's gate resistance delaying the edges by tens of ps, so the B rising edge reverses 17 to 32 mA deeper than predicted and the model's duties deliver 18.8 of the 30 mA at 2.4 V. At ss and 1.2 V the chosen point reverses the current by only 5.1 and 5.9 mA at the rising edges, which swings no node in a dead time. The model also misses three of its loss comparisons (conduction at high current, the diode term and a hard edge) and the sign of the balance trim above D = 0.5. [doc/sizing.rst](doc/sizing.rst) lists every miss.
 - The gate driver misses the 2.2 V V_DS limit or a turn-on at every corner on the driver bench, and its listed misses in `tests/test_driver_runs.py` name each. The flying logic at V_CF is too slow for 450 MHz, P2 is not turned on in time at the B rising edge, and at D near 0.8 the short pulses of N2 do not get through. [doc/driver.rst](doc/driver.rst) gives the figures.
 - On the driver's own extraction the bench's latency run ends in an error at tt: with no inductor current the extracted driver never turns P2 on while PWM_B is high, where the schematic turns it on through its bypass. The cause is not found, and the tests run the driver's schematic with the extracted switch cells. The keeper bench finds that the extracted driver passes none of the 0.81 ns PWM pulses at 450 MHz at any corner, so its inner drivers draw under 0.4 mA there. In a probe a capacitance-only extraction of the driver switched at 100 MHz with about 4 ns from PWM_A to P1's gate, so the extracted driver is too slow for 450 MHz.
-- The driver bench holds the inductor current at each edge's value, and its 2 nF of decoupling and its keeper are bench elements. At the hv NMOS capacitor's 4.3 fF/um2 (`tests/test_precharge.py`) 2 nF would take about 0.47 mm2, and the stage's decoupling is still open.
+- The driver bench holds the inductor current at each edge's value, and its 2 nF of decoupling and its keeper are bench elements. The stage's own decoupling is 1.08 nF (bhips_decap), sized for the window until the next edge of P1. If the stage stopped switching after an edge, the bond wires would ring the supply by up to 202 mV at ff and 2.4 V.
+- The decoupling cell and the stage are extracted with capacitance only, because Magic's resistance extraction of the capacitor's 2,430 fingers does not end in CI's time. Benches of the stage see no wire resistance.
 - The driver's measured overhead moved the chosen point from 300 to 450 MHz. A second pass of the measurement would move it to 400 MHz, so the sizing and the driver are not yet at a fixed point.
 - The level shifters pull their latch nodes to VSS, below CFB, so the flying gates they drive see up to VDD across their oxide, the hv devices' rating.
 - The keeper returns the inner gates' charge all the time, not only during soft start. Its hold while the drivers switch is shown only on the schematic cells at tt and ff, because the extracted driver passes no 450 MHz PWM pulse, and the keeper_hold row is a stretch row for that reason. From a cold start V_CF sags to 1.31 V at ff before the keeper catches up, and P1 then reaches 2.174 V.
 - The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
 - The brute-force check of the optimiser sweeps the widths only at 0.8 and 1.25 times the chosen ones, and the frequency only at the chosen one and its neighbours.
-- The switch cells' wiring is held under half of each switch's wiring budget only by a scratch run. bhips_nsw has the least margin, 0.200 of 0.211 Ohm. No project check measures it yet.
+- The wiring resistance of the stage's switch paths comes from a resistance extraction of the stage without its decoupling (`make wiring-stage`), because signoff extracts the stage with capacitance only. It takes about 5 minutes and is not part of `make test`, so CI does not hold the 10 % rule on the stage; `make wiring` on the four switch cells runs in CI. N1 has the least margin, 9.17 % of its channel.
 - The junctions of bhips_nsw_iso, between its p-well (B) and the isolation well (ISO) and between ISO and the substrate, are in neither its schematic nor its extracted netlist, because Magic's extraction of the kit has no device for them. A simulation of N2 leaves out their capacitance and any forward conduction.
 - The guard-ring check reads a ring's net only from a label on the ring's own Metal1. The device-list cells (bhips_driver, bhips_precharge) label their nets on the Metal3 tracks, so `make check-layout` covers only the switch cells.
 - The current check holds the long-term limits of the process specification (11 years at 105 C) only. The peak current of a route is read but not held, because `data/sg13g2_current_limits.toml` has no peak or pulse limit, and the ESD pulse on the pad nets is not checked.
