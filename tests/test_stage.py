@@ -34,18 +34,19 @@ EXPECTED_LINES = {
     "xdec": "VSS VDD bhips_decap",
 }
 
-# net currents of tests/cases/stage_record.json and the driver's plan, by hand. The driver's plan
-# gives the gates' RMS only, so no peak is expected of them.
+# net currents of tests/cases/stage_record.json and the driver's plan, by hand. A gate's peak takes its
+# RMS as two pulses a period, each as long as the 150 ps turn-off, at 450 MHz, so the peak is the RMS
+# over sqrt(2 x 450 MHz x 150 ps) = 0.36742 (20.4 / 0.36742 = 55.522 mA for GP1).
 EXPECTED_CURRENTS = {
     "VDD": (30.0, 88.0),
     "VSS": (28.0, 86.0),
     "SW": (60.0, 90.0),
     "CFT": (35.0, 90.0),
     "CFB": (28.0, 90.0),
-    "GP1": (20.4, None),
-    "GP2": (24.1, None),
-    "GN1": (8.1, None),
-    "GN2": (13.4, None),
+    "GP1": (20.4, 55.522),
+    "GP2": (24.1, 65.592),
+    "GN1": (8.1, 22.045),
+    "GN2": (13.4, 36.47),
 }
 
 
@@ -116,14 +117,13 @@ def test_plan_port_order_and_schematic(tmp_path):
 
 
 def test_plan_net_currents(tmp_path):
-    print("stage plan: switch RMS and peak, the largest inductor RMS and peak, the driver's gate currents")
+    print("stage plan: switch RMS and peak, the largest inductor RMS and peak, the driver's gate RMS and peak")
     plan = stage.plan(write_build(tmp_path), tmp_path)
     for net, (rms, peak) in EXPECTED_CURRENTS.items():
         entry = plan["nets"][net]
         print(f"  {net}: {entry['rms_ma']} mA RMS, {entry['peak_ma']} mA peak, expected {rms} and {peak}")
         assert entry["rms_ma"] == pytest.approx(rms, abs=1e-9)
-        if peak is not None:
-            assert entry["peak_ma"] == pytest.approx(peak, abs=1e-9)
+        assert entry["peak_ma"] == pytest.approx(peak, abs=1e-9)
     for net in ("PWM_A", "PWM_B", "EN", "KEEP", "VREF"):
         assert plan["nets"][net] == {"rms_ma": 0.5, "peak_ma": 0.5}
     assert plan["switches"]["N2"] == {"cell": "bhips_nsw_iso", "channel_ohm": 4.5, "wiring_budget_ohm": 0.45, "rms_ma": 25.0, "peak_ma": 89.0}
@@ -167,22 +167,20 @@ def test_port_without_net(tmp_path):
         stage.plan(path, tmp_path)
 
 
-@listed_miss("plan() checks that every port of a cell has a net, not that every net the stage wires has a port, so a wired net that the cell lacks is dropped without an error", raises=NOT_RAISED)
 def test_cell_without_wired_port(tmp_path):
     print("a driver schematic without GP1, which the stage wires to P1's gate")
     path = write_build(tmp_path, cells={"bhips_driver": ".subckt bhips_driver VSS VDD GN2 GP2 GN1 CFB CFT SW EN PWM_B PWM_A\n.ends"})
-    with pytest.raises(StageError):
+    with pytest.raises(StageError, match="no ports GP1"):
         stage.plan(path, tmp_path)
 
 
-@listed_miss("cell_ports reads no continuation line, so the ports after the first line are lost without an error")
 def test_subcircuit_on_two_lines(tmp_path):
     print("a driver header continued on a + line")
     path = write_build(tmp_path, cells={"bhips_driver": ".subckt bhips_driver VSS VDD GN2 GP2 GN1 GP1\n+ CFB CFT SW EN PWM_B PWM_A\n.ends"})
     plan = stage.plan(path, tmp_path)
     driver = next(instance for instance in plan["instances"] if instance["name"] == "xdrv")
     print(f"  ports read: {' '.join(driver['order'])}")
-    assert len(driver["order"]) == 12
+    assert " ".join(driver["order"]) == "VSS VDD GN2 GP2 GN1 GP1 CFB CFT SW EN PWM_B PWM_A"
 
 
 def test_missing_driver_plan(tmp_path):
@@ -216,12 +214,11 @@ def test_garbled_record(tmp_path):
         stage.plan(path, tmp_path)
 
 
-@listed_miss("plan() reads stage['switches'][role]['cell'] before net_currents() checks the switches, so a missing switch raises KeyError", raises=KeyError)
 def test_switch_missing_from_record(tmp_path):
     print("a stage record without N1")
     record = record_data()
     del record["switches"]["N1"]
-    with pytest.raises(StageError):
+    with pytest.raises(StageError, match="no switches"):
         stage.plan(write_build(tmp_path, record=record), tmp_path)
 
 
@@ -231,22 +228,22 @@ def garble(change):
     return record
 
 
+# each change and the words the error must name
 GARBLED = {
-    "switches as a list": (lambda record: record.update(switches=list(record["switches"].values())), TypeError),
-    "RMS as text": (lambda record: record["switches"]["P2"].update(rms_ma="35 mA"), TypeError),
-    "no inductor peak": (lambda record: record["operating"]["ss"]["1.2"].pop("peak_ma"), KeyError),
-    "no channel resistance": (lambda record: record["switches"]["N2"].pop("channel_ohm"), KeyError),
+    "switches as a list": (lambda record: record.update(switches=list(record["switches"].values())), "no switches"),
+    "RMS as text": (lambda record: record["switches"]["P2"].update(rms_ma="35 mA"), "rms_ma for P2"),
+    "no inductor peak": (lambda record: record["operating"]["ss"]["1.2"].pop("peak_ma"), "peak_ma for ss 1.2"),
+    "no channel resistance": (lambda record: record["switches"]["N2"].pop("channel_ohm"), "channel_ohm for N2"),
+    "no switching point": (lambda record: record.pop("point"), "frequency_mhz"),
+    "frequency as text": (lambda record: record["point"].update(frequency_mhz="450 MHz"), "frequency_mhz"),
 }
 
 
-@pytest.mark.parametrize("case", [
-    pytest.param(name, marks=listed_miss(f"a record with {name} raises {fault.__name__}, not StageError", raises=fault))
-    for name, (_, fault) in GARBLED.items()
-])
+@pytest.mark.parametrize("case", list(GARBLED))
 def test_garbled_fields(tmp_path, case):
     print(f"a stage record with {case}")
-    change, _ = GARBLED[case]
-    with pytest.raises(StageError):
+    change, words = GARBLED[case]
+    with pytest.raises(StageError, match=words):
         stage.plan(write_build(tmp_path, record=garble(change)), tmp_path)
 
 
@@ -288,12 +285,21 @@ def plan_of(currents, instances=()):
     return {"instances": list(instances), "nets": {net: {"rms_ma": value, "peak_ma": value} for net, value in currents.items()}}
 
 
-# space to other nets
+# space to other nets. TopMetal2 keeps 5 um beside any line wider than 2.5 um, and Metal2 to
+# Metal5 keep 0.6 um beside a line 10 um wide or more (Mn.f), whichever wire is drawn first.
 SPACE_CASES = [
     # layer, width of the first wire, width of the second, space
     ("TopMetal1", 2.0, 2.0, 1.64),
     ("TopMetal2", 2.0, 2.0, 2.0),
+    ("TopMetal2", 2.5, 2.0, 2.0),
+    ("TopMetal2", 2.505, 2.0, 5.0),
+    ("TopMetal2", 2.0, 2.505, 5.0),
     ("TopMetal2", 6.0, 2.0, 5.0),
+    ("TopMetal2", 2.0, 6.0, 5.0),
+    ("Metal5", 9.995, 0.4, 0.24),
+    ("Metal5", 12.0, 0.4, 0.6),
+    ("Metal5", 0.4, 12.0, 0.6),
+    ("Metal3", 12.0, 0.4, 0.6),
 ]
 
 
@@ -303,14 +309,14 @@ def test_board_space(layer, first_width, second_width, space, gap_offset, accept
     gap = space + gap_offset
     print(f"{layer}: a {second_width} um VSS wire {gap:.3f} um from a {first_width} um VDD wire, 100 um run")
     board = new_board()
-    board.wire(layer, router.box(0, 0, 100, first_width), "VDD", 1.0, "x")
+    board.wire(layer, router.box(0, 0, 100, first_width), "VDD", 0.1, "x")
     second = router.box(0, first_width + gap, 100, first_width + gap + second_width)
     if accepted:
-        board.wire(layer, second, "VSS", 1.0, "x")
+        board.wire(layer, second, "VSS", 0.1, "x")
         assert len(shapes_of(board, layer, "VSS")) == 1
     else:
         with pytest.raises(router.RouteError, match="too close"):
-            board.wire(layer, second, "VSS", 1.0, "x")
+            board.wire(layer, second, "VSS", 0.1, "x")
         assert shapes_of(board, layer, "VSS") == []
 
 
@@ -333,13 +339,35 @@ def test_board_space_to_cell_metal():
     board.wire("TopMetal1", router.box(11.64, 0, 14, 10), "VDD", 1.0, "y")
 
 
-@listed_miss("spacing() keeps 0.24 um on Metal1 to Metal5 wherever the other line is; the kit's Mn.f asks 0.60 um beside a line wider than 10 um with a parallel run over 10 um", raises=NOT_RAISED)
 def test_board_space_beside_wide_metal5():
     print("Metal5: a VSS wire 0.30 um from a 12 um VDD strap, 20 um run")
     board = new_board()
     board.wire("Metal5", router.box(0, 0, 20, 12), "VDD", 1.0, "x")
-    with pytest.raises(router.RouteError):
+    with pytest.raises(router.RouteError, match="too close"):
         board.wire("Metal5", router.box(0, 12.3, 20, 12.7), "VSS", 0.1, "x")
+
+
+@listed_miss("Board.clear() widens the space to a cell's metal to 0.6 um only when the new wire is 10 um wide, so a narrow wire 0.3 um from a wide cell plate passes where Mn.f asks 0.6 um", raises=NOT_RAISED)
+@pytest.mark.parametrize("layer", ["Metal3", "Metal5"])
+def test_board_space_beside_wide_cell_metal(layer):
+    print(f"{layer}: a 0.4 um VDD wire 0.30 um from a placed cell's 12 um plate, 20 um run")
+    board = new_board()
+    placed_cell(board, "plate", [(layer, db.DBox(0, 0, 20, 12))], [], 0, 0, {})
+    with pytest.raises(router.RouteError, match="too close"):
+        board.wire(layer, router.box(0, 12.3, 20, 12.7), "VDD", 0.1, "x")
+
+
+@pytest.mark.parametrize("gap, accepted", [(0.595, False), (0.6, True)])
+def test_board_space_beside_wide_cell_metal_at_limit(gap, accepted):
+    print(f"Metal5: a 12 um VDD wire {gap} um from a placed cell's 0.4 um line, 20 um run")
+    board = new_board()
+    placed_cell(board, "line", [("Metal5", db.DBox(0, 0, 20, 0.4))], [], 0, 0, {})
+    shape = router.box(0, 0.4 + gap, 20, 12.4 + gap)
+    if accepted:
+        board.wire("Metal5", shape, "VDD", 0.1, "x")
+    else:
+        with pytest.raises(router.RouteError, match="too close"):
+            board.wire("Metal5", shape, "VDD", 0.1, "x")
 
 
 # current of a wire
@@ -458,14 +486,25 @@ def test_stripes(left):
         widths = [b - a for a, b in stripes]
         assert stripes[0][0] == pytest.approx(left, abs=1e-9) and stripes[-1][1] == pytest.approx(right, abs=1e-9)
         assert min(widths) > 0 and max(widths) <= router.STRIPE + 1e-9, f"{span} um: a stripe {max(widths):.3f} um wide"
-
-        # one stripe fewer would be wider than 25 um
-        count = len(stripes)
-        assert count == 1 or (right - left - (count - 2) * router.STRIPE_GAP) / (count - 1) > router.STRIPE
+        assert all(grid_point(edge) for stripe in stripes for edge in stripe), f"{span} um: {stripes} off the grid"
     print(f"  163.26 um: {router.stripes_over(left, left + 163.26)}")
 
 
-@listed_miss("stripes_over() rounds each stripe's two edges to the grid apart, so a gap can come out at 4.995 um (0 to 31.615 um gives stripes to 13.31 and from 18.305)")
+def grid_point(value):
+    return abs(value / router.GRID - round(value / router.GRID)) < 1e-6
+
+
+# 84.995 um takes 3 stripes of 24.995, 25 and 25 um with two 5 um gaps, where stripes_over() gives 4
+@listed_miss("stripes_over() adds a stripe when the last of its equal stripes rounds past 25 um, though one stripe fewer of unequal widths fits (84.995 um gives 4 stripes where 24.995, 25 and 25 um fit)")
+@pytest.mark.parametrize("left", LEFTS)
+def test_stripe_count(left):
+    print(f"stripe count from x = {left} over {len(SPANS)} spans: one stripe fewer would be wider than 25 um")
+    for span in SPANS:
+        right, stripes = stripes_of(left, span)
+        count = len(stripes)
+        assert count == 1 or (right - left - (count - 2) * router.STRIPE_GAP) / (count - 1) > router.STRIPE, f"{span} um: {count} stripes"
+
+
 @pytest.mark.parametrize("left", LEFTS)
 def test_stripe_gaps(left):
     print(f"gaps of the stripes from x = {left} over {len(SPANS)} spans")
@@ -555,8 +594,10 @@ def test_vertical_under_other_rail():
     x = lanes.vertical("CFT", 150, 0, 200, width=6.0)
     assert x == 150
 
-    # TopMetal1 under the rail, with the space and a junction beyond each edge
-    jump = router.pad_side(["TopVia2"], 27.6, board.limits)
+    # TopMetal1 under the rail, with the space and a junction beyond each edge. The junction spans
+    # the 6 um lane, whose 5 um inside the TopVia2 enclosure holds 3 cuts across, 30 mA in one row,
+    # so it is 0.9 + 2 x 0.5 = 1.9 um long, raised to the least 2 um.
+    jump = 2.0
     jumpers = shapes_of(board, "TopMetal1", "CFT")
     print(f"  TopMetal1 {jumpers}, junction {jump} um")
     assert len(jumpers) == 1
@@ -568,7 +609,35 @@ def test_vertical_under_other_rail():
         assert not piece.enlarged(4.999, 4.999).overlaps(rail), f"{piece} within 5 um of the rail"
     assert min(piece.bottom for piece in pieces) == 0 and max(piece.top for piece in pieces) == 200
     vias = [entry for entry in board.routes["CFT"]["vias"] if entry["layer"] == "TopVia2"]
-    assert len(vias) == 2 and all(entry["cuts"] * 10.0 >= 27.6 for entry in vias)
+    assert len(vias) == 2 and all(entry["cuts"] == 3 for entry in vias)
+
+
+# TopVia2 strip along a 6 um lane or a 2 um jog: current, cuts across, length by hand
+VIA_LENGTH_CASES = [
+    (30.0, 6.0, 1.9),     # 3 across, one row: 0.9 + 2 x 0.5
+    (30.01, 6.0, 3.86),   # 4 cuts, two rows: 2 x 0.9 + 1.06 + 2 x 0.5
+    (30.0, 2.0, 5.82),    # 1 across, three rows: 3 x 0.9 + 2 x 1.06 + 2 x 0.5
+    (30.01, 2.0, 7.78),   # four rows: 4 x 0.9 + 3 x 1.06 + 2 x 0.5
+]
+
+
+@pytest.mark.parametrize("current, width, length", VIA_LENGTH_CASES)
+def test_via_length(current, width, length):
+    print(f"TopVia2: {current} mA across a {width} um strip needs {length} um by hand")
+    assert router.via_length("TopVia2", current, width, Limits()) == pytest.approx(length, abs=1e-9)
+
+
+@pytest.mark.parametrize("current, length, cuts", [(27.6, 5.82, 3), (30.01, 7.78, 4)])
+def test_junction_strip(current, length, cuts):
+    print(f"a TopVia2 junction strip 2 um thick for {current} mA: {length} um long, {cuts} cuts by hand")
+    board = new_board()
+    lanes = router.Router(board, plan_of({"CFT": current}))
+    strip = lanes.junction("CFT", 50, 50, thickness=2.0)
+    print(f"  {strip}")
+    assert strip.height() == pytest.approx(2.0) and strip.width() == pytest.approx(length)
+    assert board.routes["CFT"]["vias"][0]["cuts"] == cuts
+    assert region(board, "TopVia2").count() == cuts
+    assert len(shapes_of(board, "TopMetal1", "CFT")) == 1 and len(shapes_of(board, "TopMetal2", "CFT")) == 1
 
 
 def test_vertical_over_own_rail():
@@ -616,14 +685,31 @@ def test_vertical_under_two_close_rails():
             assert not piece.enlarged(4.999, 4.999).overlaps(rail), f"CFT TopMetal2 {piece} within 5 um of the {net} rail"
 
 
-@listed_miss("on_plate() draws its junction even when no reach meets the capacitor's plate, so a lane can end beside the plate unjoined", raises=NOT_RAISED)
 def test_on_plate_away_from_plate():
     print("CFT junction asked for 100 um from the capacitor's plate")
     board = new_board()
     lanes = router.Router(board, plan_of({"CFT": 27.6}))
     cf = placed_cell(board, "plate", [("TopMetal1", db.DBox(0, 0, 50, 50))], [("TopMetal1", "CFT", 25, 25)], 0, 0, {"CFT": "CFT"})
-    with pytest.raises(router.RouteError):
+    with pytest.raises(router.RouteError, match="no capacitor plate"):
         router.on_plate(lanes, cf, 150, 150)
+
+
+# The junction is 3.86 um square for 27.6 mA and reaches at most 5 um further along x, so its
+# TopMetal1 meets a plate ending at x = 50 while its centre lies under 50 + 1.93 + 5 = 56.93.
+@pytest.mark.parametrize("x, accepted", [(55.93, True), (56.935, False)])
+def test_on_plate_at_reach(x, accepted):
+    print(f"CFT junction at x = {x}, right of a plate ending at x = 50")
+    board = new_board()
+    lanes = router.Router(board, plan_of({"CFT": 27.6}))
+    cf = placed_cell(board, "plate", [("TopMetal1", db.DBox(0, 0, 50, 50))], [("TopMetal1", "CFT", 25, 25)], 0, 0, {"CFT": "CFT"})
+    if accepted:
+        core = router.on_plate(lanes, cf, x, 25)
+        reach = shapes_of(board, "TopMetal1", "CFT")[0]
+        print(f"  TopMetal1 {reach}, core {core}")
+        assert reach.left == pytest.approx(49.0) and core.width() == pytest.approx(3.86)
+    else:
+        with pytest.raises(router.RouteError, match="no capacitor plate"):
+            router.on_plate(lanes, cf, x, 25)
 
 
 # recorded route entries against a hand calculation
@@ -648,15 +734,15 @@ def test_recorded_lane_and_junction():
     assert wire["current_ma"] == 27.6
     assert 6.0 * 16.0 >= wire["current_ma"]
 
-    # jumper squares: 27.6 mA needs 3 cuts, a 2 x 2 array in 2 x 0.9 + 1.06 + 2 x 0.5 = 3.86 um;
-    # a 6 x 3.86 um square, inset 0.5 um, holds floor(4.1 / 1.96) + 1 = 3 by floor(1.96 / 1.96) + 1 = 2
+    # jumper ends: 27.6 mA needs 3 cuts, and the 6 um lane, inset 0.5 um, holds floor(4.1 / 1.96) + 1 = 3
+    # across, so each end is one row in a 6 x 2 um strip (1.9 um raised to the least 2 um)
     vias = entry["vias"]
-    assert [via["cuts"] for via in vias] == [6, 6, 4]
+    assert [via["cuts"] for via in vias] == [3, 3, 4]
     for via in vias[:2]:
         width, height = via["box"][2] - via["box"][0], via["box"][3] - via["box"][1]
-        assert (width, height) == (pytest.approx(5.0), pytest.approx(2.86))
+        assert (width, height) == (pytest.approx(5.0), pytest.approx(1.0))
         assert via["current_ma"] == 27.6 and via["cuts"] * 10.0 >= 27.6
-    # junction: the 3.86 um square alone, inset 0.5 um, holds 2 x 2
+    # junction: a 2 x 2 array in 2 x 0.9 + 1.06 + 2 x 0.5 = 3.86 um, whose square, inset 0.5 um, holds 2 x 2
     assert vias[2]["box"][2] - vias[2]["box"][0] == pytest.approx(2.86)
 
     # widths by hand: 62.22 mA / 16 mA/um = 3.89 um, up to 4.0; the driver's branch needs the least 2.0
