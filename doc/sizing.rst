@@ -115,7 +115,7 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
    * - 450 MHz
      - 31 units of 75 x 75 um, 262 pF at tt
      - 2.12 nH
-     - 435,616 um2
+     - 439,141 um2
 
 .. list-table:: Switches
    :header-rows: 1
@@ -192,7 +192,7 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
      - met
    * - stage_area (um2)
      - 1,100,000
-     - 435,616
+     - 439,141
      -
      -
      -

@@ -325,12 +325,17 @@ def test_area_estimate_against_drawn_cells():
             # the driver's, divider's and pre-charge's areas are held by the specification's other area, not estimated per um
             print(f"{plan['cell']}: drawn {drawn:.1f} um2, counted in [area] other_um2")
             continue
+        if plan["kind"] == "stage":
+            # the stage's area is the stage_area row of signoff run
+            print(f"{plan['cell']}: drawn {drawn:.1f} um2, held by the stage_area row")
+            continue
         if plan["kind"] == "decap":
             # the sizing's area does not count the decoupling yet
             print(f"{plan['cell']}: drawn {drawn:.1f} um2, not counted in the stage area")
             continue
         if plan["kind"] == "switch":
-            estimate = area.switch_area(kinds[plan["device"]], plan["w_um"], plan["finger_w_um"], plan["bus_height_um"], plan["isolated"])
+            estimate = area.switch_area(kinds[plan["device"]], plan["w_um"], plan["finger_w_um"], plan["bus_height_um"], plan["isolated"],
+                                        plan["gate_bus_height_um"])
         else:
             estimate = area.capacitor_area(plan["units"], plan["unit_um"], plan["columns"])
         print(f"{plan['cell']}: estimate {estimate:.1f} um2, drawn {drawn:.1f} um2")

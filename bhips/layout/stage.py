@@ -144,7 +144,8 @@ class Board:
         for other_net, other in self.shapes[name]:
             if other_net != net and shape.enlarged(spacing(name, shape, other) - 0.002, spacing(name, shape, other) - 0.002).overlaps(other):
                 return False
-        if name in ("Metal2", "Metal3", "Metal4", "Metal5") and min(shape.width(), shape.height()) > 10.0 - 1e-6:
+        # a placed cell's own plate may be wide, so its metal is kept at the wide-line space (Mn.f)
+        if name in ("Metal2", "Metal3", "Metal4", "Metal5"):
             space = WIDE_SPACE
         grown = shape.enlarged(space - 0.002, space - 0.002)
         probe = db.Region(grown.to_itype(DBU))

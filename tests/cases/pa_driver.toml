@@ -80,9 +80,9 @@ well_ff_per_um2 = 0.070
 
 [area]
 # The drawn cells at the chosen point in signoff's figures (bhips_driver 148,430 um2, bhips_divider
-# 6,829 um2, bhips_precharge 54,110 um2), and 20,000 um2 for the routing until it is drawn. The 2 nF
-# of decoupling is not counted. At the hv NMOS capacitor's 4.3 fF/um2 (tests/test_precharge.py) it
-# would take about 0.47 mm2.
+# 6,829 um2, bhips_precharge 54,110 um2), and 20,000 um2 for the routing. The decoupling
+# (bhips_decap, 318,400 um2) and the stage's drawn routing are not counted here; signoff's
+# stage_area row measures the drawn stage.
 other_um2 = 230000.0
 
 [sweep]

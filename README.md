@@ -10,14 +10,14 @@ The chosen point, from `make stage`:
 
 | f_sw | C_F | L | P1 | P2 | N1 | N2 | Estimated stage area |
 |---|---|---|---|---|---|---|---|
-| 450 MHz | 31 units of 75 x 75 um | 2.12 nH | 1440 um | 3920 um | 500 um | 1960 um | 435,616 um2 |
+| 450 MHz | 31 units of 75 x 75 um | 2.12 nH | 1440 um | 3920 um | 500 um | 1960 um | 439,141 um2 |
 
 | Row | Limit | Worst predicted figure | Where |
 |---|---|---|---|
 | efficiency | at least 80 % | 17.0 %, missed | ff, 1.2 V |
 | cf_ripple | at most 300 mV | 248 mV | ff, 1.2 V |
 | vds_peak | at most 2.2 V | 2.106 V | ff, 1.2 V |
-| stage_area | at most 1.2 mm2 | 0.436 mm2 | |
+| stage_area | at most 1.2 mm2 | 0.439 mm2 (the drawn stage is 0.955 mm2) | |
 
 The efficiency row is predicted out of reach, and the sizing names it as missed and exits 0. The predicted efficiency at tt is 19.5 % at 1.2 V and 29.3 % at 2.4 V. Most of the loss is the drivers, whose measured energy is 2.6 (rail) and 1.6 (flying) times the switches' gate energy again, the gate charge at 450 MHz and the keeper, which takes 32.3 mW at tt with its own 2.4 mW of bias. The flying drivers' charge steps V_CF at every B edge, which pushes the ripple row, and with it f_sw, up from 300 MHz. [doc/sizing.rst](doc/sizing.rst) gives the breakdown.
 
