@@ -39,6 +39,16 @@ gds: views
 		$(KLAYOUT) -zz -r bhips/layout/draw.py -rd plan=$(BUILD)/layout/$$cell.json -rd gds=$(BUILD)/gds/$$cell.gds || exit 1; \
 	done
 
+# the switch cells alone, or the stage alone over the drawn cells, for the planted faults that
+# touch only their generators
+.PHONY: gds-switches gds-stage
+gds-switches: views
+	@for cell in bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso; do \
+		$(KLAYOUT) -zz -r bhips/layout/draw.py -rd plan=$(BUILD)/layout/$$cell.json -rd gds=$(BUILD)/gds/$$cell.gds || exit 1; \
+	done
+gds-stage: views
+	$(KLAYOUT) -zz -r bhips/layout/draw.py -rd plan=$(BUILD)/layout/bhips_stage.json -rd gds=$(BUILD)/gds/bhips_stage.gds
+
 # extracted netlists of every cell, as sign-off extracts them
 extract:
 	signoff extract signoff/bhips.toml

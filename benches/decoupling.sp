@@ -6,9 +6,10 @@ bhips_stage decoupling bench
 * P1 turns on again, the window of the hand figure in build/layout/bhips_decap.json.
 .param current=71.0m window=1300.6p
 .csparam window={window}
-* EN rises, both PWM inputs rise with no current, the current source ramps up in state (1, 1),
-* and the bond wires settle for more than six of their 16 ns decay times before PWM_A falls.
-.param enable=2n pwm=4n ramp=10n ramped=30n edge=150n
+* EN rises, both PWM inputs rise with no current, and the current source ramps up in state (1, 1)
+* over 20 ns, which moves the supply by only L dI/dt (7 mV). The bond wires then settle for 25 ns,
+* more than their 20 ns decay time, before PWM_A falls.
+.param enable=2n pwm=4n ramp=10n ramped=30n edge=55n
 
 * Gear, because the trapezoidal rule rings on the bond wires at a hard edge. KLU, because the
 * extracted cells run several times faster with it.
@@ -37,21 +38,21 @@ Vpwm_b pwm_b vss PWL(0 0 {pwm} 0 {pwm + 50p} {vdd})
 Vpwm_a pwm_a vss PWL(0 0 {pwm} 0 {pwm + 50p} {vdd} {edge} {vdd} {edge + 50p} 0)
 
 .control
-tran 5p 155n 0 20p
+tran 5p 60n 0 50p
 
 * P1 lets go when its V_DS grows by 0.2 V, and the window runs from there as in the hand model
 let rail = v(vdd) - v(vss)
 let p1_vds = v(vdd) - v(cft)
-meas tran rail_before find rail at=149.9n
-meas tran p1_vds_before find p1_vds at=149.9n
+meas tran rail_before find rail at=54.9n
+meas tran p1_vds_before find p1_vds at=54.9n
 let p1_let_go = p1_vds_before + 0.2
-meas tran p1_off when p1_vds=$&p1_let_go rise=1 from=150n
+meas tran p1_off when p1_vds=$&p1_let_go rise=1 from=55n
 let window_end = p1_off + window
 let move = abs(rail - rail_before)
-meas tran vdd_move max move from=150n to=$&window_end
-meas tran current_before find i(vsupply) at=149.9n
+meas tran vdd_move max move from=55n to=$&window_end
+meas tran current_before find i(vsupply) at=54.9n
 let supply_ma = -current_before * 1e3
-let latency_ps = (p1_off - 150n) * 1e12
+let latency_ps = (p1_off - 55n) * 1e12
 let vdd_move_mv = vdd_move * 1e3
 print supply_ma
 print latency_ps

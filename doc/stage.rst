@@ -77,3 +77,35 @@ The router works on TopMetal2 and TopMetal1 over the placed cells, which use Met
 - **Current.** Every wire and cut array is sized for the RMS current of its branch: the switch currents of ``build/stage.json`` for the straps, the driver's and the pre-charge's own net currents for their branches, and the gate currents of the driver plan for the gate lanes. Body and isolation pads are sized for 1 mA, and signal inputs for 0.5 mA. The router refuses a wire or an array that carries less than its branch, and a shape within the space of another net's shape or of a placed cell's metal.
 
 The routes are written into the plan as ``routes``, each net with its wires (layer, box, direction and current) and its cut arrays (layer, box, count and current), for ``make check-current``.
+
+Decoupling
+----------
+
+``bhips_decap`` is 1.08 nF of sg13_hv_nmos capacitors, gate on VDD and everything else on VSS, in nine rows of 345 fingers of 25 x 3.5 um, each row inside a p+ tap ring on VSS. ``bhips/decoupling.py`` sizes it from ``build/stage.json``. An edge that turns P1 off stops the edge's current in the 2 nH and 0.2 Ohm of the two bond wires, and the capacitor carries it, with the rail drivers' charge, until P1 turns on again. The plan solves the series RLC step response of that loop at every corner and output, for P1's turn-off and turn-on edges, and takes the least number of rows that keeps V(VDD) - V(VSS) within 100 mV. The worst case is ff at 1.2 V with 99.3 mV. ``benches/decoupling.sp`` measures the same figure on the extracted stage at tt, 1.2 V (the ``vdd_move`` row).
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What it holds
+     - Command
+   * - drc, lvs and extraction
+     - the kit's rules, every device of every cell with its size, the pins
+     - ``signoff run``
+   * - MIM budget
+     - at most 174,800 um2 of MIM in the stage, 5,625 um2 a device
+     - ``make check-mim``
+   * - current
+     - every routed wire and cut array against its branch current, and the switch cells' straps, buses and gate feed
+     - ``make check-current``
+   * - wiring resistance
+     - every switch path under 10 % of its channel resistance
+     - ``make wiring-stage``
+   * - planted short
+     - ``tests/faults/sw_short.patch`` shorts SW to CFT, and signoff lvs must fail
+     - ``signoff run`` faults
+
+``signoff run`` drc counts the MIM of every cell of its library together, so bhips_cf and bhips_stage each read twice their MIM against MIM.gR. That item stands in ``signoff/pending`` as a 'tool:' row, and ``make check-mim`` holds the limit in its place.
