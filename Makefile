@@ -84,6 +84,11 @@ wiring-stage: | install
 	cd $(BUILD)/wiring && signoff extract signoff/bhips.toml bhips_stage
 	$(MAKE) wiring WIRING_NETLISTS=$(BUILD)/wiring/build/extracted/bhips_stage.spice
 
+# the stage's supply move after an edge of P1, on the extracted stage at tt (signoff/decoupling.toml)
+.PHONY: decoupling-bench
+decoupling-bench: | install
+	signoff sim signoff/decoupling.toml decoupling --corner tt --out $(BUILD)/decoupling
+
 # straps, buses and via arrays against their current
 CURRENT_CELLS := bhips_psw bhips_psw_inner bhips_nsw bhips_nsw_iso bhips_stage
 check-current:

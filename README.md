@@ -242,7 +242,7 @@ You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspic
 | `make` | Installs what is missing into `.venv`, sizes the stage into `build/stage.json`, writes the cell plans and schematics, and draws every cell into `build/gds` |
 | `make test` | Runs the unit tests, `make check-layout`, `make check-current` and the whole sign-off, and prints the open items of `signoff/pending` |
 
-The other targets are `make stage` (the sizing alone), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
+The other targets are `make stage` (the sizing alone), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
 
 ## Known gaps
 
@@ -273,7 +273,10 @@ The planted faults are patches in `tests/faults`, each applied by `signoff` to a
 | guard_ring: the p+ ring around the NMOS switches is not drawn | `make check-layout`, naming the guard ring |
 | strap_vias: the via columns between the strap metals of the switches are not drawn | `make check-current`, naming the missing Via2 |
 | spacing_cut: the contact space of the switch cells is cut below the kit's rule | drc |
+| sw_short: a SW stripe of the stage runs on over P2 and drops onto its CFT bus | lvs |
 
-The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, and the pre-charge's and keeper's figures of the tables above. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet.
+Each fault's build redraws only the cells its patch touches (`make gds-switches` or `make gds-stage`) over the cells already drawn.
+
+The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, the pre-charge's and keeper's figures of the tables above, and the stage's supply move after an edge (vdd_move, at tt). signoff extracts bhips_decap and bhips_stage with capacitance only, because Magic's resistance extraction of the decoupling does not end in CI's time. signoff's drc counts the MIM of every listed cell together against MIM.gR, so that item stands in `signoff/pending` as a 'tool:' row for bhips_cf and bhips_stage, and `make check-mim` holds the stage to the limit. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet.
 
 The answers to the design review are in `doc/design_review.rst`.
