@@ -49,9 +49,10 @@ gds-switches: views
 gds-stage: views
 	$(KLAYOUT) -zz -r bhips/layout/draw.py -rd plan=$(BUILD)/layout/bhips_stage.json -rd gds=$(BUILD)/gds/bhips_stage.gds
 
-# extracted netlists of every cell, as sign-off extracts them
+# extracted netlists of every cell but the stage, as sign-off extracts them; no test reads the
+# stage's, and signoff run extracts it itself
 extract:
-	signoff extract signoff/bhips.toml
+	signoff extract signoff/bhips.toml $(filter-out bhips_stage,$(CELLS))
 
 # on-resistance and capacitance at every corner
 measure:
