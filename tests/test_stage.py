@@ -347,7 +347,6 @@ def test_board_space_beside_wide_metal5():
         board.wire("Metal5", router.box(0, 12.3, 20, 12.7), "VSS", 0.1, "x")
 
 
-@listed_miss("Board.clear() widens the space to a cell's metal to 0.6 um only when the new wire is 10 um wide, so a narrow wire 0.3 um from a wide cell plate passes where Mn.f asks 0.6 um", raises=NOT_RAISED)
 @pytest.mark.parametrize("layer", ["Metal3", "Metal5"])
 def test_board_space_beside_wide_cell_metal(layer):
     print(f"{layer}: a 0.4 um VDD wire 0.30 um from a placed cell's 12 um plate, 20 um run")
