@@ -38,7 +38,7 @@ Vpwm_b pwm_b vss PWL(0 0 {pwm} 0 {pwm + 50p} {vdd})
 Vpwm_a pwm_a vss PWL(0 0 {pwm} 0 {pwm + 50p} {vdd} {edge} {vdd} {edge + 50p} 0)
 
 .control
-tran 5p 60n 0 50p
+tran 5p 70n 0 50p
 
 * P1 lets go when its V_DS grows by 0.2 V, and the window runs from there as in the hand model
 let rail = v(vdd) - v(vss)
@@ -48,6 +48,10 @@ meas tran p1_vds_before find p1_vds at=54.9n
 let p1_let_go = p1_vds_before + 0.2
 meas tran p1_off when p1_vds=$&p1_let_go rise=1 from=55n
 let window_end = p1_off + window
+* a window that runs past the end of the run would be cut short, so it voids the run
+if window_end > 69n
+  let window_past_the_run = no_such_vector
+end
 let move = abs(rail - rail_before)
 meas tran vdd_move max move from=55n to=$&window_end
 meas tran current_before find i(vsupply) at=54.9n

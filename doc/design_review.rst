@@ -39,7 +39,7 @@ Findings of the design review
      - serious
      - CI had no time budget and came to about 58 minutes on two cores.
      - Each bench lands with its timed run, within the budget of the architecture.
-     - Each issue's timed ``.ci/run``. The benches wait on the ``bhips:spec`` rows. The keeper bench runs the extracted stage with KLU, which took a 22 ns run with the extracted switch cells from 164 s to 77 s in a probe, and the spec group of ``signoff run`` took 743 s on two cores with the divider, pre-charge and keeper benches. The whole stage adds its own DRC, LVS and extraction and those of its decoupling: ``signoff run --only drc,lvs,pex`` of all ten cells took 552 s and 29 CPU-minutes on eight cores. Magic's resistance extraction of the decoupling's fingers did not end in 44 CPU-minutes, so bhips_decap and bhips_stage are extracted with capacitance only, and the wiring of the switch paths comes from ``make wiring-stage`` outside CI (about 5 minutes). The decoupling bench runs the extracted stage for 60 ns.
+     - Each issue's timed ``.ci/run``. The benches wait on the ``bhips:spec`` rows. The keeper bench runs the extracted stage with KLU, which took a 22 ns run with the extracted switch cells from 164 s to 77 s in a probe, and the spec group of ``signoff run`` took 743 s on two cores with the divider, pre-charge and keeper benches. The whole stage adds its own DRC, LVS and extraction and those of its decoupling: ``signoff run --only drc,lvs,pex`` of all ten cells took 552 s and 29 CPU-minutes on eight cores. Magic's resistance extraction of the decoupling's fingers did not end in 44 CPU-minutes, so bhips_decap and bhips_stage are extracted with capacitance only, and the wiring of the switch paths comes from ``make wiring-stage`` outside CI (about 5 minutes). The decoupling bench runs the extracted stage for 70 ns, which took 13 minutes of one core with its extraction, so it runs by hand (``make decoupling-bench``) and stays out of ``signoff run``.
    * - 6
      - serious
      - With no feasible point the optimiser wrote nothing, so every later step failed unmeasured.

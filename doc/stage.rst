@@ -81,7 +81,38 @@ The routes are written into the plan as ``routes``, each net with its wires (lay
 Decoupling
 ----------
 
-``bhips_decap`` is 1.08 nF of sg13_hv_nmos capacitors, gate on VDD and everything else on VSS, in nine rows of 345 fingers of 25 x 3.5 um, each row inside a p+ tap ring on VSS. ``bhips/decoupling.py`` sizes it from ``build/stage.json``. An edge that turns P1 off stops the edge's current in the 2 nH and 0.2 Ohm of the two bond wires, and the capacitor carries it, with the rail drivers' charge, until P1 turns on again. The plan solves the series RLC step response of that loop at every corner and output, for P1's turn-off and turn-on edges, and takes the least number of rows that keeps V(VDD) - V(VSS) within 100 mV. The worst case is ff at 1.2 V with 99.3 mV. ``benches/decoupling.sp`` measures the same figure on the extracted stage at tt, 1.2 V (the ``vdd_move`` row).
+``bhips_decap`` is 1.08 nF of sg13_hv_nmos capacitors, gate on VDD and everything else on VSS, in nine rows of 345 fingers of 25 x 3.5 um, each row inside a p+ tap ring on VSS. ``bhips/decoupling.py`` sizes it from ``build/stage.json``. An edge that turns P1 off stops the edge's current in the 2 nH and 0.2 Ohm of the two bond wires, and the capacitor carries it, with the rail drivers' charge, until P1 turns on again. The plan solves the series RLC step response of that loop at every corner and output, for P1's turn-off and turn-on edges, and takes the least number of rows that keeps V(VDD) - V(VSS) within 100 mV. The worst case is ff at 1.2 V with 99.3 mV. ``benches/decoupling.sp`` measures the same figure on the extracted stage at tt, 1.2 V (the ``vdd_move`` row of ``signoff/decoupling.toml``, run with ``make decoupling-bench``): 62.76 mV against the hand figure of 63.15 mV.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - stage area
+     - 955,340 um2 (1014.8 x 941.4 um)
+     - at most 1.2 mm2
+     - ``signoff run``, lvs figure
+   * - MIM
+     - 174,375 um2, 31 devices of 5,625 um2
+     - 174,800 um2, 5,625 um2 a device
+     - ``make check-mim``
+   * - wiring of P1, P2, N2, N1
+     - 4.86, 3.97, 5.94, 9.17 % of the channel
+     - under 10 %
+     - ``make wiring-stage``
+   * - supply move after P1's turn-off, tt, 1.2 V
+     - 62.76 mV (hand figure 63.15 mV)
+     - at most 100 mV
+     - ``make decoupling-bench``
+   * - worst routed wire and cut array
+     - 41.25 mA in 45.0 mA, 21.9 mA in 22.4 mA
+     - their capacity
+     - ``make check-current``
 
 Checks
 ------

@@ -233,6 +233,8 @@ The decoupling is sized so that V(VDD) - V(VSS) in the stage moves by at most 10
 
 These are the hand figures of the plan from `make views`. The last two columns let the loop ring out as if the stage stopped switching after the edge, which the 100 mV is not held to.
 
+`benches/decoupling.sp` measures the same figure on the extracted stage at tt: 71 mA drawn from SW with P1 and P2 on, then one PWM_A edge, and the largest move of V(VDD) - V(VSS) from P1's turn-off over the 1.3 ns until P1 would turn on again. `make decoupling-bench` (`signoff sim` with `signoff/decoupling.toml`) gave 62.76 mV against the hand figure of 63.15 mV at tt and 1.2 V, with 69.4 mA from the supply before the edge and P1 turning off 4.37 ns after PWM_A falls. The run took 13 minutes of one core, 4 of them for the extraction.
+
 ## Use
 
 You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspice and `signoff`), Python 3.11 and `PDK_ROOT` set to the folder that holds ihp-sg13g2.
@@ -250,6 +252,7 @@ The other targets are `make stage` (the sizing alone), `make driver-bench` (the 
 - The gate driver misses the 2.2 V V_DS limit or a turn-on at every corner on the driver bench, and its listed misses in `tests/test_driver_runs.py` name each. The flying logic at V_CF is too slow for 450 MHz, P2 is not turned on in time at the B rising edge, and at D near 0.8 the short pulses of N2 do not get through. [doc/driver.rst](doc/driver.rst) gives the figures.
 - On the driver's own extraction the bench's latency run ends in an error at tt: with no inductor current the extracted driver never turns P2 on while PWM_B is high, where the schematic turns it on through its bypass. The cause is not found, and the tests run the driver's schematic with the extracted switch cells. The keeper bench finds that the extracted driver passes none of the 0.81 ns PWM pulses at 450 MHz at any corner, so its inner drivers draw under 0.4 mA there. In a probe a capacitance-only extraction of the driver switched at 100 MHz with about 4 ns from PWM_A to P1's gate, so the extracted driver is too slow for 450 MHz.
 - The driver bench holds the inductor current at each edge's value, and its 2 nF of decoupling and its keeper are bench elements. The stage's own decoupling is 1.08 nF (bhips_decap), sized for the window until the next edge of P1. If the stage stopped switching after an edge, the bond wires would ring the supply by up to 202 mV at ff and 2.4 V.
+- The decoupling bench (the vdd_move row) runs by hand with `make decoupling-bench`, not in `signoff run`, because one run of the extracted stage takes 13 minutes of one core. CI does not hold it.
 - The decoupling cell and the stage are extracted with capacitance only, because Magic's resistance extraction of the capacitor's 2,430 fingers does not end in CI's time. Benches of the stage see no wire resistance.
 - The driver's measured overhead moved the chosen point from 300 to 450 MHz. A second pass of the measurement would move it to 400 MHz, so the sizing and the driver are not yet at a fixed point.
 - The level shifters pull their latch nodes to VSS, below CFB, so the flying gates they drive see up to VDD across their oxide, the hv devices' rating.
