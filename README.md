@@ -259,7 +259,7 @@ The other targets are `make stage` (the sizing alone), `make driver-bench` (the 
 - The keeper returns the inner gates' charge all the time, not only during soft start. Its hold while the drivers switch is shown only on the schematic cells at tt and ff, because the extracted driver passes no 450 MHz PWM pulse, and the keeper_hold row is a stretch row for that reason. From a cold start V_CF sags to 1.31 V at ff before the keeper catches up, and P1 then reaches 2.174 V.
 - The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
 - The brute-force check of the optimiser sweeps the widths only at 0.8 and 1.25 times the chosen ones, and the frequency only at the chosen one and its neighbours.
-- The wiring resistance of the stage's switch paths comes from a resistance extraction of the stage without its decoupling (`make wiring-stage`), because signoff extracts the stage with capacitance only. It takes about 5 minutes and is not part of `make test`, so CI does not hold the 10 % rule on the stage; `make wiring` on the four switch cells runs in CI. N1 has the least margin, 9.17 % of its channel. The rule is held against `channel_ohm`, the channel resistance at the worst corner, as the sizing takes it. Against the tt channel, which is about 1.5 times lower, N1's path of 0.387 Ohm is 13.8 % of its 2.81 Ohm R_on in the measured table above, so at tt the wiring is over a tenth of the channel.
+- The wiring resistance of the stage's switch paths comes from a resistance extraction of the stage without its decoupling (`make wiring-stage`), because signoff extracts the stage with capacitance only. It takes about 5 minutes and is not part of `make test`, and neither is `make wiring` on the switch cells, so CI holds the 10 % rule on no drawn cell; `tests/test_wiring.py` runs the command on small networks only. N1 has the least margin, 9.17 % of its channel. The rule is held against `channel_ohm`, the channel resistance at the worst corner, as the sizing takes it. Against the tt channel, which is about 1.5 times lower, N1's path of 0.387 Ohm is 13.8 % of its 2.81 Ohm R_on in the measured table above, so at tt the wiring is over a tenth of the channel.
 - The junctions of bhips_nsw_iso, between its p-well (B) and the isolation well (ISO) and between ISO and the substrate, are in neither its schematic nor its extracted netlist, because Magic's extraction of the kit has no device for them. A simulation of N2 leaves out their capacitance and any forward conduction.
 - The guard-ring check reads a ring's net only from a label on the ring's own Metal1. The device-list cells (bhips_driver, bhips_precharge) label their nets on the Metal3 tracks, so `make check-layout` covers only the switch cells.
 - The current check holds the long-term limits of the process specification (11 years at 105 C) only. The peak current of a route is read but not held, because `data/sg13g2_current_limits.toml` has no peak or pulse limit, and the ESD pulse on the pad nets is not checked.
