@@ -18,7 +18,7 @@ GENERATOR = "bhips/decoupling.py"
 DEVICE = "sg13_hv_nmos"
 ROOT = Path(__file__).resolve().parent.parent
 
-# width of bhips_stage until the lead fixes it
+# width of bhips_stage, which the decoupling spans
 STAGE_WIDTH_UM = 1000.0
 
 # gate lengths and finger widths the plan chooses from
