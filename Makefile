@@ -2,6 +2,9 @@
 PYTHON ?= .venv/bin/python
 KLAYOUT ?= klayout
 SPEC ?= tests/cases/pa_driver.toml
+MOS_SPEC ?= tests/cases/pa_driver_mos.toml
+# the design point the cells are drawn at; the optimiser's own choice is make stage-best
+POINT ?= tests/cases/first_point.toml
 DEVICES ?= data/sg13g2_devices.json
 SIZES ?= $(BUILD)/stage.json
 BUILD ?= build
@@ -24,10 +27,20 @@ install: .venv/bin/python
 devices: install
 	$(PYTHON) -m bhips.cli char --jobs 3 --out $(DEVICES)
 
-# stage sizing
+# stage sizing at the drawn point, and the optimiser's best point of the same specification
 stage: $(BUILD)/stage.json
-$(BUILD)/stage.json: $(SPEC) $(DEVICES) signoff/bhips.limits.toml $(wildcard bhips/*.py) | install
-	$(PYTHON) -m bhips.cli size stage --spec $(SPEC) --devices $(DEVICES) --out $@
+$(BUILD)/stage.json: $(SPEC) $(POINT) $(DEVICES) signoff/bhips.limits.toml $(wildcard bhips/*.py) | install
+	$(PYTHON) -m bhips.cli size stage --spec $(SPEC) --point $(POINT) --devices $(DEVICES) --out $@
+
+.PHONY: stage-best
+stage-best: | install
+	$(PYTHON) -m bhips.cli size stage --spec $(SPEC) --devices $(DEVICES) --out $(BUILD)/stage_best.json
+
+# the stage with C_F of MIM over MOS, sized but not drawn yet
+.PHONY: stage-mos
+stage-mos: $(BUILD)/stage_mos.json
+$(BUILD)/stage_mos.json: $(MOS_SPEC) $(DEVICES) signoff/bhips.limits.toml $(wildcard bhips/*.py) | install
+	$(PYTHON) -m bhips.cli size stage --spec $(MOS_SPEC) --devices $(DEVICES) --out $@
 
 # cell plans and schematics
 views: $(if $(filter $(BUILD)/stage.json,$(SIZES)),stage)
@@ -105,7 +118,7 @@ signoff:
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 
-test: install gds
+test: install gds stage-mos
 	$(MAKE) extract
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-layout

@@ -48,3 +48,87 @@ def capacitor_box(units, unit_um, columns):
 def capacitor_area(units, unit_um, columns):
     width, height = capacitor_box(units, unit_um, columns)
     return width * height
+
+
+# stage floorplan, as bhips/layout/stage.py places the cells
+SWITCH_ORDER = ("P1", "P2", "N2", "N1")
+# TopMetal1 pads at the left end of each switch cell besides its two buses
+SWITCH_PADS = {"P1": 2, "P2": 2, "N2": 3, "N1": 2}
+
+
+def floorplan():
+    from bhips.layout import stage
+    return stage
+
+
+def side_room():
+    plan = floorplan()
+    return plan.EDGE + plan.SPINE + plan.SPINE_GAP
+
+
+def stage_width(spec, units, switch_boxes, decap_width_um):
+    """Width of bhips_stage: the widest of the decoupling, the switch row, the C_F row and the driver."""
+    plan = floorplan()
+    room = side_room()
+    x = room
+    for name in SWITCH_ORDER:
+        x += plan.CELL_GAP + plan.LANE_OFFSET + SWITCH_PADS[name] * plan.LANE_PITCH + switch_boxes[name][0]
+    capacitor = spec["flying_capacitor"]
+    mim_width, _ = capacitor_box(units, capacitor["unit_um"], int(capacitor["columns"]))
+    blocks = spec["area"]
+    row = room + mim_width + 2 * plan.BLOCK_GAP + blocks["precharge_box_um"][0] + blocks["divider_box_um"][0] + room
+    return max(decap_width_um + 2 * plan.EDGE, x + room, row, room + blocks["driver_box_um"][0] + room)
+
+
+def spec_units(spec):
+    capacitor = spec["flying_capacitor"]
+    return int(math.floor(capacitor["mim_budget_um2"] / capacitor["unit_um"] ** 2 + 1e-9))
+
+
+def mos_footprint_um2(spec, mos_um2):
+    """Drawn area of a MOS capacitor array of this much gate."""
+    if mos_um2 <= 0:
+        return 0.0
+    mos = spec["mos_capacitor"]
+    return mos_um2 / (mos["activ_fraction"] * mos["gate_per_activ"])
+
+
+def cf_row(spec, units, mos_um2, width_um):
+    """Height of the C_F row, and the MOS array's footprint, width and height.
+
+    The MOS array lies under the MIM units and fills the row around the pre-charge and the divider."""
+    plan = floorplan()
+    capacitor = spec["flying_capacitor"]
+    blocks = spec["area"]
+    _, mim_height = capacitor_box(units, capacitor["unit_um"], int(capacitor["columns"]))
+    base = max(mim_height, blocks["precharge_box_um"][1], blocks["divider_box_um"][1])
+    footprint = mos_footprint_um2(spec, mos_um2)
+    if footprint <= 0:
+        return base, (0.0, 0.0, 0.0)
+    span = width_um - 2 * side_room()
+    blocked = (blocks["precharge_box_um"][0] + plan.BLOCK_GAP) * blocks["precharge_box_um"][1] + (blocks["divider_box_um"][0] + plan.BLOCK_GAP) * blocks["divider_box_um"][1]
+    height = max(base, (footprint + blocked) / span)
+    return height, (footprint, span, height)
+
+
+def mos_block(spec, mos_um2, decap_width_um=1000.0):
+    """Footprint, width and height of the MOS array in a stage as wide as its decoupling."""
+    plan = floorplan()
+    width = max(decap_width_um + 2 * plan.EDGE, 2 * side_room() + spec["area"]["driver_box_um"][0])
+    _, block = cf_row(spec, spec_units(spec), mos_um2, width)
+    return block
+
+
+def stage_box(spec, units, mos_um2, switch_boxes, decap_box):
+    """Width and height of bhips_stage from its floorplan."""
+    plan = floorplan()
+    width = stage_width(spec, units, switch_boxes, decap_box[0])
+    row_height = max(box[1] for box in switch_boxes.values())
+    cf_height, _ = cf_row(spec, units, mos_um2, width)
+    height = decap_box[1] + plan.ROW_GAP + row_height + plan.STRAP_CHANNEL + cf_height + plan.DRIVER_GAP + spec["area"]["driver_box_um"][1] + plan.TOP_MARGIN
+    return width, height
+
+
+def switch_activ_um2(kind, width_um, finger_um):
+    fingers = max(1, math.ceil(width_um / finger_um - 1e-9))
+    return fingers * (LENGTH_UM[kind] + rules.SOURCE_DRAIN_REGION) * finger_um

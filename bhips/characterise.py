@@ -28,6 +28,7 @@ def drawn_device(model, finger_um, l_um, fingers=FINGERS):
 DEVICES = {
     "nmos": drawn_device("sg13_hv_nmos", 10, 0.45),
     "pmos": drawn_device("sg13_hv_pmos", 20, 0.40),
+    "mos_capacitor": drawn_device("sg13_hv_pmos", 10, 5, fingers=10),
 }
 RON_DEVICES = ("nmos", "nmos_substrate", "pmos")
 DRIVE_DEVICES = ("nmos", "pmos")
@@ -44,6 +45,13 @@ FREQUENCY_HZ = 1e6
 RPPD_WIDTH_UM = 1
 RPPD_LENGTHS_UM = (10, 20)
 RPPD_PROBE_V = 0.1
+MOS_VCF_START_V = 1.2
+MOS_VCF_STOP_V = 2.0
+MOS_VCF_STEP_V = 0.1
+
+# well junction geometries, w by l
+# Three sizes cancel the model's fixed corner term as well as splitting area from edge.
+WELL_SIZES_UM = ((100, 100), (100, 400), (400, 400))
 DIGITS = 5
 
 METHODS = {
@@ -54,6 +62,11 @@ METHODS = {
     "third_quadrant_v": "op point with gate and body at source and a reverse current of current_ua_um times the width forced into the drain, magnitude of the drain to source drop, from 30 uA/um up set partly by the kit's body resistance per instance and so by the total width",
     "cmim_ff_um2": f"cap_cmim {CMIM_UM} x {CMIM_UM} um, small-signal AC at {FREQUENCY_HZ / 1e6:g} MHz with vdd/2 bias, imaginary current over 2 pi f over the drawn area, so the model's perimeter term is included",
     "rppd_ohm_sq": f"op point at {RPPD_PROBE_V} V on rppd of w {RPPD_WIDTH_UM} um at l {RPPD_LENGTHS_UM[0]} and {RPPD_LENGTHS_UM[1]} um, slope of R against l times the drawn width, so the end resistances drop out and the model's width offset stays in",
+    "mos_capacitance_ff_um2": f"sg13_hv_pmos as a capacitor (devices.mos_capacitor), n-well, source and drain on the top plate at mos_vcf_v and gate on the bottom plate at 0, so in inversion at V_GS = -V_CF, small-signal AC at {FREQUENCY_HZ / 1e6:g} MHz on the gate, imaginary current over 2 pi f over the drawn gate area w_um times l_um (finger width times length times ng), so overlap and fringe are included",
+    "mos_vcf_v": f"top plate bias of the MOS capacitor, {MOS_VCF_START_V} to {MOS_VCF_STOP_V} V in {MOS_VCF_STEP_V} V steps",
+    "well_area_ff_um2": f"the kit has no model of a plain n-well to substrate junction, so this uses its only well to substrate model, the isolbox's outer (deep n-well) diode, subckt ddnwpsub of diodes.lib (cornerDIO.lib section dio_<process>, whose ddnwpsub is the same at every process), charge-based over the swing the well sees, (Q(vdd) - Q(vdd/2)) / (vdd/2) of reverse bias from a transient ramp of the well from vdd/2 to vdd in {RAMP_NS} ns held {HOLD_NS} ns with the substrate at 0, area term from three sizes of w x l {', '.join(f'{w} x {l}' for w, l in WELL_SIZES_UM)} um, so the model's fixed corner term drops out",
+    "well_edge_ff_um": "edge (perimeter) term of the same ddnwpsub charge-based fit as well_area_ff_um2, per um of well perimeter",
+    "gate_charge_half_fc_um": f"as gate_charge_fc_um but one {RAMP_NS} ns ramp to V_GS vdd/2 of the corner held {HOLD_NS} ns, gate source current integrated from 0 to the end of the hold, per um of width",
 }
 
 
@@ -71,6 +84,11 @@ def vgs_grid(vdd):
         grid.append(level)
         step += 1
     return grid + [vdd]
+
+
+def mos_vcf_grid():
+    count = round((MOS_VCF_STOP_V - MOS_VCF_START_V) / MOS_VCF_STEP_V)
+    return [round(MOS_VCF_START_V + step * MOS_VCF_STEP_V, 3) for step in range(count + 1)]
 
 
 def gate_steps(grid):
@@ -127,6 +145,9 @@ def corner_deck(name, corner, devices=DEVICES):
         gate_steps=gate_steps(grid),
         nmos=devices["nmos"],
         pmos=devices["pmos"],
+        capacitor=devices["mos_capacitor"],
+        vcf_grid=mos_vcf_grid(),
+        well_sizes=WELL_SIZES_UM,
         probe=PROBE_V,
         drive=DRIVE_V,
         densities=CURRENT_UA_UM,
@@ -143,6 +164,23 @@ def corner_deck(name, corner, devices=DEVICES):
     )
 
 
+def well_terms(charges_fc, vdd, sizes=WELL_SIZES_UM):
+    """Area (fF/um2) and edge (fF/um) terms of the well from the charge of each size over a swing of vdd/2."""
+    capacitances = [charge / (vdd / 2) for charge in charges_fc]
+    areas = [width * length for width, length in sizes]
+    edges = [2 * (width + length) for width, length in sizes]
+
+    # differences from the first size, so a term the same for every size drops out
+    rows = [(areas[index] - areas[0], edges[index] - edges[0], capacitances[index] - capacitances[0]) for index in (1, 2)]
+    (area_1, edge_1, value_1), (area_2, edge_2, value_2) = rows
+    determinant = area_1 * edge_2 - area_2 * edge_1
+    if determinant == 0:
+        raise CharacteriseError("the well sizes do not separate area from edge")
+    area = (value_1 * edge_2 - value_2 * edge_1) / determinant
+    edge = (area_1 * value_2 - area_2 * value_1) / determinant
+    return area, edge
+
+
 def series(output, vector, count):
     return [significant(measure.parse(output, f"{vector}[{index}]")) for index in range(count)]
 
@@ -153,6 +191,7 @@ def measure_corner(name, corner, folder, devices=DEVICES):
     report(f"char: {name} at {corner['vdd']} V and {corner['temp']} C in {folder}")
     try:
         output = measure.run_deck(corner_deck(name, corner, devices), folder)
+        well_area, well_edge = well_terms([measure.parse(output, f"well_charge_{index}") for index in range(len(WELL_SIZES_UM))], corner["vdd"])
         result = {
             "process": corner["process"],
             "vdd_v": corner["vdd"],
@@ -162,12 +201,17 @@ def measure_corner(name, corner, folder, devices=DEVICES):
             "vgs_v": grid,
             "ron_ohm_um": {device: series(output, f"ron_{device}", len(grid)) for device in RON_DEVICES},
             "drive_ua_um": {device: series(output, f"drive_{device}", len(grid)) for device in DRIVE_DEVICES},
-            "gate_charge_fc_um": {device: series(output, f"gate_charge_{device}", len(grid)) for device in DEVICES},
-            "drain_charge_ff_um": {device: significant(measure.parse(output, f"drain_charge_{device}")) for device in DEVICES},
+            "gate_charge_fc_um": {device: series(output, f"gate_charge_{device}", len(grid)) for device in DRIVE_DEVICES},
+            "drain_charge_ff_um": {device: significant(measure.parse(output, f"drain_charge_{device}")) for device in DRIVE_DEVICES},
             "current_ua_um": CURRENT_UA_UM,
-            "third_quadrant_v": {device: series(output, f"reverse_{device}", len(CURRENT_UA_UM)) for device in DEVICES},
+            "third_quadrant_v": {device: series(output, f"reverse_{device}", len(CURRENT_UA_UM)) for device in DRIVE_DEVICES},
             "cmim_ff_um2": significant(measure.parse(output, "cmim_ff_um2")),
             "rppd_ohm_sq": significant(measure.parse(output, "rppd_ohm_sq")),
+            "mos_vcf_v": mos_vcf_grid(),
+            "mos_capacitance_ff_um2": series(output, "mos_capacitance", len(mos_vcf_grid())),
+            "well_area_ff_um2": significant(well_area),
+            "well_edge_ff_um": significant(well_edge),
+            "gate_charge_half_fc_um": {device: significant(measure.parse(output, f"gate_charge_half_{device}")) for device in DRIVE_DEVICES},
         }
     except measure.MeasureError as error:
         raise CharacteriseError(f"corner {name}: {error}") from None
@@ -187,7 +231,7 @@ def check_corner(name, result):
         elif isinstance(item, float):
             yield key, item
 
-    for key in ("ron_ohm_um", "drive_ua_um", "gate_charge_fc_um", "drain_charge_ff_um", "third_quadrant_v", "cmim_ff_um2", "rppd_ohm_sq"):
+    for key in ("ron_ohm_um", "drive_ua_um", "gate_charge_fc_um", "drain_charge_ff_um", "third_quadrant_v", "cmim_ff_um2", "rppd_ohm_sq", "mos_capacitance_ff_um2", "well_area_ff_um2", "well_edge_ff_um", "gate_charge_half_fc_um"):
         for label, value in values(result[key], key):
             if not math.isfinite(value) or value <= 0:
                 raise CharacteriseError(f"corner {name}: {label} is {value}, not a positive number")

@@ -62,6 +62,9 @@ def main(argv=None):
     sizing.add_argument("--devices", default="data/sg13g2_devices.json", help="device data")
     sizing.add_argument("--out", default="build/stage.json", help="sizes to write")
     sizing.add_argument("--thesis-example", action="store_true", help="recompute the minimum C_F of the thesis's example and stop")
+    sizing.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE", dest="changes",
+                        help="change one key of the specification for this run, the value in TOML (a study; repeat for more)")
+    sizing.add_argument("--point", help="evaluate this design point (TOML: f_sw, C_F, L, widths) in place of the optimiser's choice")
     sizing.set_defaults(run=size_command)
 
     # cell views

@@ -143,6 +143,12 @@ def edge_cases(stage, corners, outputs_v, drive, share):
             # rail drivers' charge a period from VDD, gate charge and overhead
             energy = gate_mw * 1e-3 * period * (1 + drive["overhead_fraction"]) + drive["fixed_energy_pj"] * 1e-12
             charge = share * energy / corner.vdd
+            # At a hard edge P1 pulls both plates up by VDD/2 and draws their charge to ground from VDD.
+            plates = turning_on[0]
+            hard = plates.get("hard", False) is True
+            if hard and (not number(plates.get("node_pf")) or plates["node_pf"] < 0):
+                raise DecouplingError(f"the stage record has a hard edge without its node capacitance at {where}")
+            plate_charge = plates["node_pf"] * 1e-12 * corner.vdd / 2 if hard else 0.0
             for edge, restoring, sense in ((turning_off[0], turning_on[0], -1), (turning_on[0], turning_off[0], 1)):
                 window = ((restoring["time_ps"] - edge["time_ps"]) * 1e-12) % period
                 if window <= 0:
@@ -156,9 +162,34 @@ def edge_cases(stage, corners, outputs_v, drive, share):
                     # the current drawn from the capacitor's node drops by step_a
                     "step_a": -sense * edge["current_ma"] * 1e-3,
                     "window_s": window,
-                    "charge_c": charge,
+                    "charge_c": charge + (plate_charge if sense > 0 else 0.0),
                 })
     return cases
+
+
+# geometry the stage sizing counts for the decoupling, as drawn at the first point
+SIZING_LENGTH_UM = 2.5
+SIZING_FINGER_UM = 30.0
+
+
+def estimate(stage, corners, outputs_v, drive, board, targets, width_um=STAGE_WIDTH_UM):
+    """Least rows of the sizing's geometry that hold every edge, with the cell's height, capacitance and Activ."""
+    limit = drive["bounce_mv"] * 1e-3
+    loop_ohm = 2 * board["bond_wire_ohm"]
+    loop_h = 2 * targets["bond_wire_nh"] * 1e-9
+    cases = edge_cases(stage, corners, outputs_v, drive, targets["driver_share"])
+    fingers = row_fingers(width_um, SIZING_LENGTH_UM)
+    rows = least_rows(cases, fingers, SIZING_FINGER_UM, SIZING_LENGTH_UM, targets, loop_ohm, loop_h, limit)
+    geometry = layout_geometry(width_um, SIZING_LENGTH_UM, SIZING_FINGER_UM, fingers, rows)
+    return {
+        "rows": rows,
+        "fingers": fingers,
+        "width_um": width_um,
+        "height_um": geometry["height_um"],
+        "capacitance_f": rows * row_capacitance_f(fingers, SIZING_FINGER_UM, SIZING_LENGTH_UM, targets),
+        "activ_um2": rows * geometry["activ_um"] * SIZING_FINGER_UM,
+        "charge_pc": max(case["charge_c"] for case in cases) * 1e12,
+    }
 
 
 def output_v(key):

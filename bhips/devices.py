@@ -8,7 +8,7 @@ from bhips.records import read_json
 
 RON_DEVICES = ("nmos", "nmos_substrate", "pmos")
 SWITCH_DEVICES = ("nmos", "pmos")
-SCALARS = ("cmim_ff_um2", "rppd_ohm_sq")
+SCALARS = ("cmim_ff_um2", "rppd_ohm_sq", "well_area_ff_um2", "well_edge_ff_um")
 WORDS = ("process", "res", "cap")
 GRID_SLACK = 1e-9
 
@@ -76,11 +76,13 @@ class DeviceData:
         # grids
         vgs = self._grid(corner, "vgs_v", prefix)
         currents = self._grid(corner, "current_ua_um", prefix)
+        biases = self._grid(corner, "mos_vcf_v", prefix)
         checked["vgs_v"] = vgs
         checked["current_ua_um"] = currents
+        checked["mos_vcf_v"] = biases
 
         # curves and figures
-        groups = (("ron_ohm_um", RON_DEVICES, len(vgs)), ("drive_ua_um", SWITCH_DEVICES, len(vgs)), ("gate_charge_fc_um", SWITCH_DEVICES, len(vgs)), ("third_quadrant_v", SWITCH_DEVICES, len(currents)), ("drain_charge_ff_um", SWITCH_DEVICES, None))
+        groups = (("ron_ohm_um", RON_DEVICES, len(vgs)), ("drive_ua_um", SWITCH_DEVICES, len(vgs)), ("gate_charge_fc_um", SWITCH_DEVICES, len(vgs)), ("third_quadrant_v", SWITCH_DEVICES, len(currents)), ("drain_charge_ff_um", SWITCH_DEVICES, None), ("gate_charge_half_fc_um", SWITCH_DEVICES, None))
         for key, devices, length in groups:
             section = self._get(corner, key, f"{prefix}.{key}")
             checked[key] = {}
@@ -88,6 +90,8 @@ class DeviceData:
                 label = f"{prefix}.{key}.{device}"
                 value = self._get(section, device, label)
                 checked[key][device] = self._number(value, label) if length is None else self._series(value, label, length)
+        key = "mos_capacitance_ff_um2"
+        checked[key] = self._series(self._get(corner, key, f"{prefix}.{key}"), f"{prefix}.{key}", len(biases))
         for key in SCALARS:
             checked[key] = self._number(self._get(corner, key, f"{prefix}.{key}"), f"{prefix}.{key}")
         return checked
@@ -159,3 +163,23 @@ class DeviceData:
 
     def rppd_ohm_sq(self, corner):
         return self._corner(corner)["rppd_ohm_sq"]
+
+    def mos_capacitance_ff_um2(self, corner, vcf):
+        grid = self._corner(corner)["mos_vcf_v"]
+        values = self._corner(corner)["mos_capacitance_ff_um2"]
+        low, high = self._segment(grid, vcf, f"corners.{corner}.mos_vcf_v", "V")
+        fraction = (vcf - grid[low]) / (grid[high] - grid[low])
+        return values[low] + fraction * (values[high] - values[low])
+
+    def mos_vcf_range(self, corner):
+        grid = self._corner(corner)["mos_vcf_v"]
+        return grid[0], grid[-1]
+
+    def well_area_ff_um2(self, corner):
+        return self._corner(corner)["well_area_ff_um2"]
+
+    def well_edge_ff_um(self, corner):
+        return self._corner(corner)["well_edge_ff_um"]
+
+    def gate_charge_half_fc_um(self, corner, kind):
+        return self._curve(corner, "gate_charge_half_fc_um", kind)

@@ -87,10 +87,9 @@ def check_clamp(clamps_ma, draws_ma, margin):
 
 
 def precharge_sizes(targets, corners, devices, capacitances):
-    """Pre-charge resistors from the lag the supply ramp allows, and their switches."""
+    """Pre-charge resistors for their time constant on the largest C_F, and their switches."""
     ramp_s = targets["ramp_us"] * 1e-6
-    # V_CF trails VDD/2 by tau times its slope, so 1 % at the end of the ramp allows tau of 1 % of the ramp
-    tau_s = targets["tau_share"] * targets["error_pct"] / 100 * ramp_s
+    tau_s = targets["time_constant_us"] * 1e-6
     width = targets["resistor_w_um"]
     worst = max(corners, key=lambda corner: devices.rppd_ohm_sq(corner.name) * (1 + RPPD_TC1 * (corner.temp - NOMINAL_TEMP)))
     capacitance = max(capacitances.values()) * 1e-12

@@ -7,8 +7,9 @@ from pathlib import Path
 
 from bhips.errors import BhipsError
 
-# kit DRC limit on the MIM of one layout (MIM.gR)
+# kit DRC limit on the MIM of one layout (MIM.gR), and on the Activ over its drawn extent (AFil.g1)
 KIT_MIM_BUDGET_UM2 = 174800.0
+KIT_ACTIV_FRACTION = 0.55
 
 # rows that the stage sizing predicts, with the sense of each limit
 PREDICTED_ROWS = {"efficiency": "min", "cf_ripple": "max", "vds_peak": "max", "stage_area": "max"}
@@ -28,7 +29,10 @@ SCHEMA = {
         "columns": POSITIVE,
         "bottom_plate_fraction": FRACTION,
         "vcf_offset_mv": NONNEGATIVE,
+        "technology": str,
     },
+    "mos_capacitor": {"step_um2": POSITIVE, "most_um2": POSITIVE, "activ_fraction": FRACTION, "gate_per_activ": FRACTION},
+    "inductor": {"edges": str, "hard_ripple_fraction": POSITIVE},
     "switches": {"nmos_finger_um": POSITIVE, "pmos_finger_um": POSITIVE, "wiring_fraction": FRACTION},
     "drive": {
         "overhead_fraction": NONNEGATIVE,
@@ -42,13 +46,14 @@ SCHEMA = {
         "bounce_mv": NONNEGATIVE,
         "flying_supply": str,
         "shoot_through_pc": POSITIVE,
+        "takeover_ps": POSITIVE,
     },
     "board": {"bond_wire_ohm": NONNEGATIVE, "pad_capacitance_pf": NONNEGATIVE, "divider_ua": NONNEGATIVE, "decoupling_nf": NONNEGATIVE},
     "parasitics": {"well_ff_per_um2": NONNEGATIVE},
-    "area": {"other_um2": NONNEGATIVE},
+    "area": {"driver_box_um": list, "precharge_box_um": list, "divider_box_um": list, "blocks_activ_um2": NONNEGATIVE, "activ_budget": FRACTION},
     "sweep": {"f_min_mhz": POSITIVE, "f_max_mhz": POSITIVE, "f_step_mhz": POSITIVE},
     "divider": {"units": POSITIVE, "unit_w_um": POSITIVE, "idd_ua": POSITIVE, "ratio_margin_pct": NONNEGATIVE, "load_pf": POSITIVE},
-    "precharge": {"ramp_us": POSITIVE, "error_pct": POSITIVE, "tau_share": FRACTION, "resistor_w_um": POSITIVE, "switch_share": FRACTION},
+    "precharge": {"ramp_us": POSITIVE, "error_pct": POSITIVE, "time_constant_us": POSITIVE, "resistor_w_um": POSITIVE, "switch_share": FRACTION},
     "keeper": {
         "bias_ua": POSITIVE,
         "bias_vgs_v": POSITIVE,
@@ -58,6 +63,8 @@ SCHEMA = {
         "sense_switch_um": POSITIVE,
         "hold_mv": POSITIVE,
         "standing_ua": NONNEGATIVE,
+        "armed_ua": NONNEGATIVE,
+        "trim_limit": FRACTION,
     },
     "decoupling": {
         "bond_wire_nh": POSITIVE,
@@ -72,9 +79,11 @@ SCHEMA = {
 }
 
 # sections that only some designs hold; the code that reads one fails without it
-OPTIONAL_SECTIONS = {"divider", "precharge", "keeper", "decoupling"}
+OPTIONAL_SECTIONS = {"divider", "precharge", "keeper", "decoupling", "mos_capacitor"}
 
 FLYING_SUPPLIES = ("inductor", "keeper")
+TECHNOLOGIES = ("mim", "mim_mos")
+EDGE_POLICIES = ("soft", "hard", "choose")
 
 LOAD_PATTERN = re.compile(r"(\d+(?:\.\d+)?)\s*mA load")
 
@@ -162,8 +171,24 @@ def read_limits(path):
         raise SpecError(f"{path}: not valid TOML ({error})") from None
 
 
-def load(path, root=None):
-    """Read and check a specification; every fault is one SpecError."""
+def apply_changes(path, data, changes):
+    """Set SECTION.KEY to a TOML value for each change; the key must exist already."""
+    for change in changes:
+        name, separator, text = change.partition("=")
+        section, dot, key = name.strip().partition(".")
+        if not separator or not dot or not section or not key:
+            raise SpecError(f"{path}: a change must read SECTION.KEY=VALUE, not {change!r}")
+        if not isinstance(data.get(section), dict) or key not in data[section]:
+            raise SpecError(f"{path}: no key {section}.{key} to change")
+        try:
+            data[section][key] = tomllib.loads(f"value = {text.strip()}")["value"]
+        except tomllib.TOMLDecodeError:
+            raise SpecError(f"{path}: the value of {section}.{key} is not TOML: {text.strip()!r}") from None
+    return data
+
+
+def load(path, root=None, changes=()):
+    """Read and check a specification, with any changes applied; every fault is one SpecError."""
     path = Path(path)
     root = Path(root) if root else Path.cwd()
     if not path.is_file():
@@ -172,6 +197,7 @@ def load(path, root=None):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not valid TOML ({error})") from None
+    data = apply_changes(path, data, changes)
 
     # sections and keys
     unknown = set(data) - set(SCHEMA)
@@ -204,6 +230,23 @@ def load(path, root=None):
             raise SpecError(f"{path}: an output of {vout} V is not below the {data['supply']['vdd_v']} V supply")
     if data["drive"]["flying_supply"] not in FLYING_SUPPLIES:
         raise SpecError(f"{path}: drive.flying_supply must be one of {', '.join(FLYING_SUPPLIES)}, not {data['drive']['flying_supply']!r}")
+    technology = data["flying_capacitor"]["technology"]
+    if technology not in TECHNOLOGIES:
+        raise SpecError(f"{path}: flying_capacitor.technology must be one of {', '.join(TECHNOLOGIES)}, not {technology!r}")
+    if technology == "mim_mos" and "mos_capacitor" not in data:
+        raise SpecError(f"{path}: flying_capacitor.technology = 'mim_mos' needs a [mos_capacitor] table")
+    if technology == "mim" and "mos_capacitor" in data:
+        raise SpecError(f"{path}: a [mos_capacitor] table contradicts flying_capacitor.technology = 'mim'")
+    if data["inductor"]["edges"] not in EDGE_POLICIES:
+        raise SpecError(f"{path}: inductor.edges must be one of {', '.join(EDGE_POLICIES)}, not {data['inductor']['edges']!r}")
+    if data["area"]["activ_budget"] > KIT_ACTIV_FRACTION:
+        raise SpecError(f"{path}: an Activ budget of {data['area']['activ_budget']} contradicts the kit's {KIT_ACTIV_FRACTION} (AFil.g1)")
+    for key in ("driver_box_um", "precharge_box_um", "divider_box_um"):
+        value = data["area"][key]
+        if len(value) != 2:
+            raise SpecError(f"{path}: area.{key} must be a width and a height")
+        for item in value:
+            check_value(f"{path}: area.{key}", item, POSITIVE)
     sweep = data["sweep"]
     if sweep["f_max_mhz"] < sweep["f_min_mhz"]:
         raise SpecError(f"{path}: sweep.f_max_mhz is below sweep.f_min_mhz")

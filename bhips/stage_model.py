@@ -21,6 +21,7 @@ LOSS_TERMS = (
     "hard_edge",
     "pad",
     "bottom_plate",
+    "junction",
     "bond_wire",
     "divider",
     "keeper",
@@ -47,9 +48,11 @@ class Design:
     units: int
     inductance_h: float
     widths_um: dict
+    mos_um2: float = 0.0
 
     def copy(self, **changes):
-        values = {"frequency_hz": self.frequency_hz, "units": self.units, "inductance_h": self.inductance_h, "widths_um": dict(self.widths_um)}
+        values = {"frequency_hz": self.frequency_hz, "units": self.units, "inductance_h": self.inductance_h, "widths_um": dict(self.widths_um),
+                  "mos_um2": self.mos_um2}
         values.update(changes)
         return Design(**values)
 
@@ -99,6 +102,10 @@ class Operation:
     vds_peak_v: float
     reversal_ok: bool
     flying_draw_a: float = 0.0
+    keeper_active: bool = False
+    trim: float = 0.0
+    junction_f: float = 0.0
+    hard_edges: int = 0
     channel_ohm: dict = field(default_factory=dict)
     losses_w: dict = field(default_factory=dict)
     output_w: float = 0.0
@@ -112,9 +119,30 @@ class Operation:
         return self.output_w / (self.output_w + self.loss_w)
 
 
-def flying_capacitance(spec, devices, corner, units):
+def mim_capacitance(spec, devices, corner, units):
     unit = spec["flying_capacitor"]["unit_um"]
     return units * unit * unit * devices.cmim_ff_um2(corner) * 1e-15
+
+
+def mos_capacitance(devices, corner, mos_um2):
+    """MOS part of C_F at V_CF = VDD/2, held at the ends of the measured range."""
+    if mos_um2 <= 0:
+        return 0.0
+    low, high = devices.mos_vcf_range(corner)
+    vcf = min(max(devices.vdd(corner) / 2, low), high)
+    return mos_um2 * devices.mos_capacitance_ff_um2(corner, vcf) * 1e-15
+
+
+def flying_capacitance(spec, devices, corner, units, mos_um2=0.0):
+    return mim_capacitance(spec, devices, corner, units) + mos_capacitance(devices, corner, mos_um2)
+
+
+def junction_capacitance(spec, devices, corner, mos_um2):
+    """The MOS capacitors' n-well to the substrate, on CFT, over the swing the well sees."""
+    if mos_um2 <= 0:
+        return 0.0
+    footprint, width, height = area.mos_block(spec, mos_um2)
+    return (footprint * devices.well_area_ff_um2(corner) + 2 * (width + height) * devices.well_edge_ff_um(corner)) * 1e-15
 
 
 def cell_area_per_um(kind, isolated=False):
@@ -132,7 +160,9 @@ class Stage:
         self.corner = corner
         self.vdd = devices.vdd(corner)
         self.vcf = self.vdd / 2
-        self.flying_f = flying_capacitance(spec, devices, corner, design.units)
+        self.mim_f = mim_capacitance(spec, devices, corner, design.units)
+        self.flying_f = self.mim_f + mos_capacitance(devices, corner, design.mos_um2)
+        self.junction_f = junction_capacitance(spec, devices, corner, design.mos_um2)
         widths = design.widths_um
         drive = spec["drive"]
         wiring = spec["switches"]["wiring_fraction"]
@@ -142,12 +172,14 @@ class Stage:
         well = spec["parasitics"]["well_ff_per_um2"] * 1e-15
         self.node = {
             "SW": {"pad": spec["board"]["pad_capacitance_pf"] * 1e-12, "switch": drain["nmos"] * widths["N2"] + drain["pmos"] * widths["P2"]},
-            "CFB": {"bottom_plate": spec["flying_capacitor"]["bottom_plate_fraction"] * self.flying_f, "switch": drain["nmos"] * widths["N1"]},
+            "CFB": {"bottom_plate": spec["flying_capacitor"]["bottom_plate_fraction"] * self.mim_f, "switch": drain["nmos"] * widths["N1"]},
             "CFT": {
                 "switch": drain["pmos"] * widths["P1"]
                 + well * (cell_area_per_um("pmos") * widths["P2"] + cell_area_per_um("nmos", isolated=True) * widths["N2"])
             },
         }
+        if self.junction_f:
+            self.node["CFT"]["junction"] = self.junction_f
 
         # drive of each switch
         self.rail_drive = self.vdd
@@ -389,16 +421,23 @@ def operate(spec, devices, design, corner, vout):
     offset = spec["flying_capacitor"]["vcf_offset_mv"] * 1e-3
 
     # two passes: the ripple sets the lowest V_CF, which sets the flying drive
-    for _ in range(2):
-        duty_a, duty_b = solve_duties(stage, vout, load)
-        intervals, segments = waveform(stage, duty_a, duty_b, vout)
-        edges = state_edges(stage, intervals, segments)
-        low, high = flying_voltage_trace(stage, segments, edges)
-        ripple = high - low
-        vcf_low = stage.vcf - offset - ripple / 2
-        if vcf_low < devices.data[corner]["vgs_v"][0]:
-            raise ModelError(f"{corner}, {vout} V: V_CF falls to {vcf_low:.2f} V, under the drive range of the device data")
-        stage.set_flying_drive(vcf_low)
+    keeper = spec.data.get("keeper")
+    while True:
+        for _ in range(2):
+            duty_a, duty_b = solve_duties(stage, vout, load)
+            intervals, segments = waveform(stage, duty_a, duty_b, vout)
+            edges = state_edges(stage, intervals, segments)
+            low, high = flying_voltage_trace(stage, segments, edges)
+            ripple = high - low
+            vcf_low = stage.vcf - offset - ripple / 2
+            if vcf_low < devices.data[corner]["vgs_v"][0]:
+                raise ModelError(f"{corner}, {vout} V: V_CF falls to {vcf_low:.2f} V, under the drive range of the device data")
+            stage.set_flying_drive(vcf_low)
+        if stage.keeper or not keeper or abs(duty_a - duty_b) / 2 <= keeper["trim_limit"]:
+            break
+        # past the trim's limit the armed keeper takes the flying domain over
+        stage.keeper = True
+        stage.set_flying_drive(stage.vcf_low)
     vcf_high = stage.vcf + offset + ripple / 2
 
     # linear region: no switch may carry more than its current at 0.5 V across it
@@ -420,6 +459,8 @@ def operate(spec, devices, design, corner, vout):
     # edges against the reversal margin and the V_DS budget
     reversal = drive["reversal_ma"] * 1e-3
     transition = drive["transition_ps"] * 1e-12
+    takeover = drive["takeover_ps"] * 1e-12
+    hard_edges = 0
     delay = drive["detector_delay_ps"] * 1e-12
     reversal_ok = True
     excursion = drive["excursion_mv"] * 1e-3
@@ -427,18 +468,20 @@ def operate(spec, devices, design, corner, vout):
     for edge in edges:
         toward = -edge.current if edge.rising else edge.current
         capacitance = sum(edge.capacitance.values())
-        if toward < reversal:
+        if 0 < toward < reversal:
             # a reversal inside the margin is not counted on, so the V_DS budget takes the diode
             reversal_ok = False
             density = max(abs(edge.current), reversal) / design.widths_um[edge.outgoing] * 1e6
             excursion = max(excursion, diode_drop(devices, corner, KIND[edge.outgoing], density))
         if toward <= 0:
-            # the current drives the node past the rail it leaves
-            density = abs(edge.current) / design.widths_um[edge.outgoing] * 1e6
-            drop = diode_drop(devices, corner, KIND[edge.outgoing], density)
-            excursion = max(excursion, drop)
-            losses["diode"] += drop * abs(edge.current) * transition
-            unswung = edge.step_v
+            # Hard edge. The current drives the node past the rail it leaves until the incoming
+            # switch takes over, which it does a takeover time after the outgoing gate lets go.
+            reversal_ok = False
+            hard_edges += 1
+            held, energy = hard_excursion(devices, corner, design, edge, capacitance, takeover)
+            excursion = max(excursion, held)
+            losses["diode"] += energy
+            unswung = edge.step_v + held
         else:
             swung = min(edge.step_v, toward * transition / capacitance)
             unswung = edge.step_v - swung
@@ -446,7 +489,7 @@ def operate(spec, devices, design, corner, vout):
                 density = toward / design.widths_um[edge.incoming] * 1e6
                 losses["diode"] += diode_drop(devices, corner, KIND[edge.incoming], density) * toward * delay
         for part, value in edge.capacitance.items():
-            term = {"pad": "pad", "bottom_plate": "bottom_plate"}.get(part, "hard_edge")
+            term = {"pad": "pad", "bottom_plate": "bottom_plate", "junction": "junction"}.get(part, "hard_edge")
             losses[term] += 0.5 * value * unswung * unswung
     vds_peak = max(vcf_high, stage.vdd - vcf_low) + drive["bounce_mv"] * 1e-3 + excursion
 
@@ -457,7 +500,7 @@ def operate(spec, devices, design, corner, vout):
         losses["wiring"] += segment.square * channel * stage.wiring
     supply = sum(segment.charge for segment in segments if "P1" in ON[segment.state]) / period
     frequency = design.frequency_hz
-    for term in ("conduction", "wiring", "diode", "hard_edge", "pad", "bottom_plate"):
+    for term in ("conduction", "wiring", "diode", "hard_edge", "pad", "bottom_plate", "junction"):
         losses[term] *= frequency
     flying_gate_j = stage.flying_gate_c * stage.vcf
     losses["gate"] = stage.rail_gate_j * frequency
@@ -472,8 +515,10 @@ def operate(spec, devices, design, corner, vout):
     losses["divider"] = stage.vdd * spec["board"]["divider_ua"] * 1e-6
     if stage.keeper:
         # the keeper's current runs from VDD into CFT and out of CFB to VSS, and its own bias from VDD
-        keeper = spec.data.get("keeper", {})
-        losses["keeper"] = stage.flying_charge_c * frequency * (stage.vdd - stage.vcf) + stage.vdd * keeper.get("standing_ua", 0.0) * 1e-6
+        losses["keeper"] = stage.flying_charge_c * frequency * (stage.vdd - stage.vcf) + stage.vdd * (keeper or {}).get("standing_ua", 0.0) * 1e-6
+    elif keeper:
+        # armed and idle while the trim returns the charge
+        losses["keeper"] = stage.vdd * keeper["armed_ua"] * 1e-6
 
     return Operation(
         corner=corner,
@@ -494,10 +539,31 @@ def operate(spec, devices, design, corner, vout):
         vds_peak_v=vds_peak,
         reversal_ok=reversal_ok,
         flying_draw_a=stage.flying_charge_c * stage.design.frequency_hz,
+        keeper_active=stage.keeper,
+        trim=(duty_a - duty_b) / 2,
+        junction_f=stage.junction_f,
+        hard_edges=hard_edges,
         channel_ohm=dict(stage.channel),
         losses_w=losses,
         output_w=vout * load,
     )
+
+
+def hard_excursion(devices, corner, design, edge, capacitance, takeover):
+    """Excursion of a hard edge's node past its rail, and the energy spent in the outgoing switch.
+
+    The node runs off at I / C until the outgoing switch's reverse drop clamps it or the incoming
+    switch takes over."""
+    current = abs(edge.current)
+    density = current / design.widths_um[edge.outgoing] * 1e6
+    drop = diode_drop(devices, corner, KIND[edge.outgoing], density)
+    if capacitance <= 0:
+        return drop, drop * current * takeover
+    clamp = drop * capacitance / current
+    if clamp >= takeover:
+        held = current * takeover / capacitance
+        return held, 0.5 * held * current * takeover
+    return drop, 0.5 * drop * current * clamp + drop * current * (takeover - clamp)
 
 
 def diode_drop(devices, corner, kind, density_ua_um):

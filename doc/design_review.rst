@@ -88,3 +88,43 @@ Cases of the second review
      - A balance trim that moves the falling edges can drive V_CF the wrong way, because the longer PWM_A pulse raises the current in the following PWM_B pulse.
      - The falling edges stay 180 degrees apart and the rising edges move, so a wider PWM_A charges C_F. The sign is checked at both outputs and every corner, and the datasheet states it.
      - The sizing's model holds the falling edges 180 degrees apart and moves the rising edges. ``tests/test_sizing.py`` finds that a wider PWM_A charges C_F at 1.2 V but discharges it at 2.4 V (tt), because with zero-voltage switching the current in the discharging state is largely negative above D = 0.5. That test is a listed miss. The trim's sign must therefore follow the duty region, and the bench waits on ``bhips:spec:cf_ripple``.
+
+Findings of the review of the third turn
+----------------------------------------
+
+These findings concern the C_F of MIM over MOS at a low switching frequency. The sizing answers them today, and the drawn cell, the power bench and the driver of the next issues answer the rest. Where a part is not built yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 30 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - serious
+     - The MOS capacitor's well junction moves by VDD/2 at each outer edge. With hard rising plate edges it costs half C V squared every period, and no f_sw lowers it.
+     - The loss model counts the junction on every hard or partly swung edge, and the ripple model its step on CFT. The sizing chooses L between all-soft and hard rising edges by the loss model.
+     - ``bhips char`` measures the well's junction per um2 and per um of edge at every corner (the kit's deep n-well model, the only well junction it has). ``tests/test_sizing_mos.py`` holds the junction capacitance, its loss at a hard edge and its V_CF step to hand calculations, and the choice of edges in both orders. The sized point of ``tests/cases/pa_driver_mos.toml`` has 11.50 pF of junction on 1149 pF at tt (1.0 %), and every edge soft. ``tests/test_stage_model_mos.py`` runs that point in ngspice with and without the junction: the model's junction term is 0.685 mW against the run's 0.611 mW, within its 20 %, and at an 80 MHz point of an earlier sizing it read 0.633 against 0.299 mW (``doc/sizing.rst``). The junction fraction of the drawn C_F and the power bench at both ends of L are not built yet.
+   * - 15
+     - serious
+     - SW holds a hard edge for only about 70 ps, the plates for about 0.7 ns. Past it the off switch conducts in reverse and P2 or N2 blocks up to 3.5 V.
+     - The hold window is stated per node, and at a hard edge the incoming switch turns on from the outgoing gate's threshold crossing.
+     - The sizing runs every hard edge's node off at I / C for ``takeover_ps`` after the outgoing gate lets go, clamped at the reverse drop, and adds that to the V_DS budget (``tests/test_sizing_mos.py`` holds both branches by hand). At a takeover of 100 ps SW runs 0.4 V or more past its rail, so no hard-edge point of either sweep meets the V_DS row (the attempts in ``doc/sizing.rst`` read 2.79 to 2.87 V), and both chosen points are soft. The driver's takeover and the power bench are not built yet (``bhips:spec:vds_peak``).
+   * - 16
+     - major
+     - The density deck caps Activ at 55 % of the drawn extent (AFil.g1). The MOS of C_F, the decoupling, the switches and the drivers share it.
+     - One Activ budget in the sizing, the decoupling sized from the charge at each edge with the hard plate edge, and the stage checked with the density deck.
+     - The sizing holds Activ of the MOS array, the decoupling, the switches and the drawn blocks within ``activ_budget`` of the floorplan's box. ``tests/test_sizing.py`` shows that a budget just under the chosen point's Activ changes the choice, and ``tests/test_spec.py`` refuses a budget over 55 %. The area estimate holds the decoupling and the routing and is within 1 % of the drawn stage (963,619 against 955,338 um2, ``tests/test_sizing.py``). At the MIM over MOS point the decoupling and the area row, not the Activ budget, limit the MOS to 200,000 um2 of gate, and Activ is 47.4 %. ``tests/test_sizing_mos.py`` holds the hard plate edge's charge in the decoupling's edge cases. The density check of the drawn stage is not built yet.
+   * - 17
+     - major
+     - At light load the trim runs out, and with the keeper released V_CF falls to 1.2 V within about 1 us.
+     - The keeper stays armed in closed loop on a small bias, counted in the loss, and takes over when the trim is at its limit.
+     - The model counts the armed keeper's draw in every case and hands the flying domain to the keeper where the trim would pass ``trim_limit`` (``tests/test_sizing_mos.py``, a limit just under and just over a case's trim). The drawn keeper draws 542 to 650 uA armed, an operating point of its schematic (``tests/test_precharge.py`` holds the ff figure), and the low-frequency point takes 50 uA as the target of its redesign. At that point the trim stays within its limit in every case but ss and 2.4 V, where the keeper returns the charge. The light-load run at 3 mA is not built yet.
+   * - 18
+     - major
+     - A MOS capacitor well on CFB forward-biases at every hard rising edge of the outer pair.
+     - The MOS capacitor is an sg13_hv_pmos with n-well, source and drain on CFT and gate on CFB.
+     - ``bhips char`` characterises exactly that device, and the sizing puts its junction on CFT only (``tests/test_sizing_mos.py``). The drawn cell, its check and the power bench's lowest well voltage are not built yet.

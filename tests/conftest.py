@@ -13,7 +13,7 @@ PA_DRIVER = ROOT / "tests" / "cases" / "pa_driver.toml"
 DEVICE_DATA = ROOT / "data" / "sg13g2_devices.json"
 
 # Hand device data: R_on*W = k / (V_GS - V_T), gate charge c V_GS, a diode of 26 mV a decade e,
-# so every figure of the sizing can be worked by hand.
+# a flat MOS capacitor and a fixed well junction, so every figure of the sizing can be worked by hand.
 HAND_CORNERS = {
     "tt": {"process": "tt", "vdd_v": 3.3, "temp_c": 27, "res": "typ", "cap": "typ", "scale": 1.0, "threshold": 0.70, "cmim": 1.50},
     "ss": {"process": "ss", "vdd_v": 3.135, "temp_c": 125, "res": "wcs", "cap": "wcs", "scale": 1.45, "threshold": 0.78, "cmim": 1.65},
@@ -22,6 +22,10 @@ HAND_CORNERS = {
 HAND_RON = {"nmos": 3666.0, "nmos_substrate": 4400.0, "pmos": 12350.0}
 HAND_GATE = {"nmos": 1.8, "pmos": 1.5}
 CURRENTS = [1, 3, 10, 30, 100, 300]
+HAND_VCF = [round(1.2 + 0.1 * index, 1) for index in range(9)]
+HAND_MOS_FF_UM2 = 4.0
+HAND_WELL_AREA_FF_UM2 = 0.05
+HAND_WELL_EDGE_FF_UM = 0.4
 
 
 def hand_devices():
@@ -42,6 +46,11 @@ def hand_devices():
             "third_quadrant_v": {"nmos": [0.55 + 0.06 * math.log10(i) for i in CURRENTS], "pmos": [0.60 + 0.06 * math.log10(i) for i in CURRENTS]},
             "cmim_ff_um2": corner["cmim"],
             "rppd_ohm_sq": 260.0,
+            "mos_vcf_v": HAND_VCF,
+            "mos_capacitance_ff_um2": [HAND_MOS_FF_UM2 for _ in HAND_VCF],
+            "well_area_ff_um2": HAND_WELL_AREA_FF_UM2,
+            "well_edge_ff_um": HAND_WELL_EDGE_FF_UM,
+            "gate_charge_half_fc_um": {device: c * vdd / 2 for device, c in HAND_GATE.items()},
         }
     return {"generator": "tests/conftest.py", "corners": corners}
 

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 STAGE = ROOT / "build" / "stage.json"
 PA_DRIVER = ROOT / "tests" / "cases" / "pa_driver.toml"
 
-PRECHARGE = {"ramp_us": 100.0, "error_pct": 1.0, "tau_share": 0.5, "resistor_w_um": 2.0, "switch_share": 0.05}
+PRECHARGE = {"ramp_us": 100.0, "error_pct": 1.0, "time_constant_us": 0.5, "resistor_w_um": 2.0, "switch_share": 0.05}
 KEEPER = {"bias_ua": 10.0, "bias_vgs_v": 1.04, "mirror_ratio": 100, "clamp_margin": 0.35, "sense_kohm": 60.0,
           "sense_switch_um": 20.0, "hold_mv": 100.0, "standing_ua": 600.0}
 
@@ -155,7 +155,7 @@ def test_lag_by_hand(spec, devices):
     tau = (sizes["resistor_ohm"]["tt"] + switches) / 2 * capacitances["tt"] * 1e-12
     print(f"tt: (R + R_switch) / 2 C_F = {tau * 1e6:.4f} us, lag {100 * tau / 100e-6:.4f} % of VDD/2 at the end of a 100 us ramp")
     assert sizes["lag_pct"]["tt"] == pytest.approx(100 * tau / 100e-6, rel=1e-9)
-    assert sizes["lag_pct"]["tt"] < PRECHARGE["tau_share"] * PRECHARGE["error_pct"] * 1.001
+    assert sizes["lag_pct"]["tt"] < PRECHARGE["time_constant_us"] / PRECHARGE["ramp_us"] * 100 * 1.001
 
 
 # views
@@ -281,3 +281,36 @@ print held_mv
     print(f"standing draw {standing:.1f} uA against keeper.standing_ua = {configured} uA; V_CF {held:.1f} mV from VREF at 18 mA")
     assert standing == pytest.approx(configured, rel=0.05)
     assert abs(held) < spec["keeper"]["hold_mv"]
+
+
+def test_armed_draw_against_the_specification(cell, tmp_path, spec):
+    print("ff operating point: the keeper armed with EN high, C_F alone on CFT and no draw, CFB at VSS")
+    require_kit()
+    schematic = tmp_path / "bhips_precharge.spice"
+    schematic.write_text(netlist.schematic(cell, "test"))
+    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    deck = f"""* keeper armed draw
+.lib {models}/cornerMOShv.lib mos_ff
+.lib {models}/cornerRES.lib res_bcs
+.include {schematic}
+.temp -40
+Vdd vdd 0 3.465
+Vref vref 0 1.7325
+Ccf cft 0 262p
+Xcell vdd 0 vdd vdd vref cft 0 bhips_precharge
+.control
+set numdgt=8
+op
+let armed_ua = abs(i(vdd)) * 1e6
+let above_mv = (v(cft) - 1.7325) * 1e3
+print armed_ua
+print above_mv
+.endc
+.end
+"""
+    output = measure.run_deck(deck, tmp_path / "run")
+    armed = measure.parse(output, "armed_ua")
+    above = measure.parse(output, "above_mv")
+    configured = spec["keeper"]["armed_ua"]
+    print(f"armed draw {armed:.1f} uA against keeper.armed_ua = {configured} uA; V_CF settles {above:.1f} mV above VREF")
+    assert armed == pytest.approx(configured, rel=0.05)

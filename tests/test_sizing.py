@@ -201,6 +201,34 @@ def test_constraint_just_past_flips_the_decision(feasible, tmp_path, row):
         sizing.judge(loaded, candidate)
 
 
+def test_activ_budget_just_past_flips_the_decision(feasible, tmp_path):
+    loaded, point, _, points = feasible
+    fraction = point.activ_fraction
+    text = FEASIBLE.read_text()
+    old = "activ_budget = 0.55"
+    assert old in text
+
+    # a budget at the chosen point's Activ keeps it, one just under moves the choice
+    outcomes = {}
+    for name, budget in (("inside", fraction + 1e-6), ("past", fraction - 1e-6)):
+        path = tmp_path / f"{name}.toml"
+        path.write_text(text.replace(old, f"activ_budget = {budget!r}"))
+        changed = spec.load(path, ROOT)
+        try:
+            outcomes[name], _ = sizing.choose(changed, [sizing.judge(changed, candidate) for candidate in points])
+        except sizing.SizingError as error:
+            outcomes[name] = None
+            print(f"{name}: no point left ({error})")
+    for candidate in points:
+        sizing.judge(loaded, candidate)
+    past = outcomes["past"]
+    print(f"Activ: chosen {100 * fraction:.4f} %; a budget at it keeps {outcomes['inside'].design.frequency_hz / 1e6:.0f} MHz, "
+          f"just under it picks {'nothing' if past is None else f'{past.design.frequency_hz / 1e6:.0f} MHz at {100 * past.activ_fraction:.4f} %'}")
+    assert outcomes["inside"] is point
+    assert past is not point
+    assert past is None or past.activ_fraction < fraction
+
+
 def test_mim_budget_just_past_flips_the_decision(feasible, devices, tmp_path):
     loaded, point, _, _ = feasible
     unit = loaded["flying_capacitor"]["unit_um"]
@@ -226,30 +254,26 @@ def test_mim_budget_just_past_flips_the_decision(feasible, devices, tmp_path):
     assert past is None or past.design.units < point.design.units
 
 
-def brute_force(loaded, devices, centre, frequencies, factors=(0.8, 1.0, 1.25)):
-    """Every frequency, every C_F and a grid of the four widths about a centre, L by the same rule."""
-    limit = sizing.unit_limit(loaded)
+SCALES = (0.7, 1.0, 1.4)
+
+
+def brute_force(loaded, devices, centre, frequencies, scales=SCALES):
+    """Every frequency and every C_F step of the sweep, the four widths at three scales about a
+    centre, L by the specification's edge policy."""
+    steps = sizing.capacitor_steps(loaded)
+    largest = max(steps, key=lambda step: (step[1], step[0]))
     points = []
-    grids = [[]]
-    for name in SWITCHES:
-        grids = [widths + [centre[name] * factor] for widths in grids for factor in factors]
     for frequency in frequencies:
-        for values in grids:
-            widths = sizing.whole_fingers(loaded, dict(zip(SWITCHES, values)))
-            design = sizing.with_inductance(loaded, devices, Design(frequency, limit, 5e-9, widths))
-            points.extend(sizing.sweep_units(loaded, devices, sizing.evaluate(loaded, devices, design), range(1, limit + 1)))
+        for scale in scales:
+            widths = sizing.whole_fingers(loaded, {name: centre[name] * scale for name in SWITCHES})
+            sized = sizing.sized_point(loaded, devices, Design(frequency, largest[0], 5e-9, widths, largest[1]))
+            points.extend(sizing.sweep_units(loaded, devices, sized, steps))
     return points
-
-
-def neighbours(loaded, frequency):
-    grid = loaded.frequencies_hz()
-    index = min(range(len(grid)), key=lambda item: abs(grid[item] - frequency))
-    return grid[max(0, index - 1): index + 2]
 
 
 def test_feasible_optimum_against_brute_force(feasible, devices):
     loaded, point, _, _ = feasible
-    points = brute_force(loaded, devices, point.design.widths_um, neighbours(loaded, point.design.frequency_hz), factors=(0.8, 1.25))
+    points = brute_force(loaded, devices, point.design.widths_um, loaded.frequencies_hz())
     best, missed = sizing.choose(loaded, points)
     print(f"feasible: optimiser {point.area_um2:.0f} um2 at {point.design.frequency_hz / 1e6:.0f} MHz, {point.design.units} units, "
           f"efficiency {point.worst_efficiency() * 100:.2f} %; brute force over {len(points)} points {best.area_um2:.0f} um2 at "
@@ -267,7 +291,7 @@ def test_pa_driver_misses_efficiency_and_names_it(pa_driver):
 
 def test_pa_driver_optimum_against_brute_force(pa_driver, devices):
     loaded, point, _, _ = pa_driver
-    points = brute_force(loaded, devices, point.design.widths_um, neighbours(loaded, point.design.frequency_hz), factors=(0.8, 1.25))
+    points = brute_force(loaded, devices, point.design.widths_um, loaded.frequencies_hz())
     best, missed = sizing.choose(loaded, points)
     print(f"pa_driver: optimiser worst efficiency {point.worst_efficiency() * 100:.2f} % at {point.design.frequency_hz / 1e6:.0f} MHz; "
           f"brute force over {len(points)} points {best.worst_efficiency() * 100:.2f} % at {best.design.frequency_hz / 1e6:.0f} MHz, missed {missed}")
@@ -312,6 +336,7 @@ def test_area_estimate_against_drawn_cells():
     plans = sorted((build / "layout").glob("*.json"))
     if not plans:
         pytest.fail("no cell plans in build/layout; run make gds first")
+    record = json.loads((build / "stage.json").read_text())
     for path in plans:
         plan = json.loads(path.read_text())
         gds = build / "gds" / f"{plan['cell']}.gds"
@@ -322,16 +347,20 @@ def test_area_estimate_against_drawn_cells():
         box = layout.top_cell().dbbox()
         drawn = box.width() * box.height()
         if plan["kind"] in ("devices", "divider"):
-            # the driver's, divider's and pre-charge's areas are held by the specification's other area, not estimated per um
-            print(f"{plan['cell']}: drawn {drawn:.1f} um2, counted in [area] other_um2")
+            # the driver's, divider's and pre-charge's boxes are the specification's [area] figures
+            print(f"{plan['cell']}: drawn {box.width():.1f} x {box.height():.1f} um, held in [area] as a box")
             continue
         if plan["kind"] == "stage":
-            # the stage's area is the stage_area row of signoff run
-            print(f"{plan['cell']}: drawn {drawn:.1f} um2, held by the stage_area row")
+            # the whole floorplan, with the decoupling and the routing, within 10 %
+            estimate = record["point"]["area_um2"]
+            print(f"{plan['cell']}: estimate {estimate:.1f} um2, drawn {drawn:.1f} um2, {100 * (estimate / drawn - 1):+.2f} %")
+            assert estimate == pytest.approx(drawn, rel=0.10)
             continue
         if plan["kind"] == "decap":
-            # the sizing's area does not count the decoupling yet
-            print(f"{plan['cell']}: drawn {drawn:.1f} um2, not counted in the stage area")
+            decap = record["point"]["decoupling"]
+            estimate = 1000.0 * decap["height_um"]
+            print(f"{plan['cell']}: estimate {estimate:.1f} um2 ({decap['rows']} rows of the sizing's geometry), drawn {drawn:.1f} um2")
+            assert estimate == pytest.approx(drawn, rel=0.10)
             continue
         if plan["kind"] == "switch":
             estimate = area.switch_area(kinds[plan["device"]], plan["w_um"], plan["finger_w_um"], plan["bus_height_um"], plan["isolated"],

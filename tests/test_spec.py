@@ -77,7 +77,7 @@ BAD = [
     ("unknown divider key", "load_pf = 1.0", "load_pf = 1.0\nload_typo = 1.0", "unknown key divider.load_typo"),
     ("zero pre-charge ramp", "ramp_us = 100.0", "ramp_us = 0.0", "precharge.ramp_us must be positive"),
     ("zero pre-charge error", "error_pct = 1.0", "error_pct = 0.0", "precharge.error_pct must be positive"),
-    ("pre-charge share over one", "tau_share = 0.5", "tau_share = 1.5", "precharge.tau_share must lie in"),
+    ("zero pre-charge time constant", "time_constant_us = 0.5", "time_constant_us = 0.0", "precharge.time_constant_us must be positive"),
     ("zero pre-charge resistor width", "resistor_w_um = 2.0", "resistor_w_um = 0.0", "precharge.resistor_w_um must be positive"),
     ("negative switch share", "switch_share = 0.05", "switch_share = -0.05", "precharge.switch_share must lie in"),
     ("missing pre-charge key", "switch_share = 0.05\n", "\n", "missing key precharge.switch_share"),
@@ -100,6 +100,21 @@ BAD = [
     ("zero driver draw time", "driver_draw_ps = 150.0", "driver_draw_ps = 0.0", "decoupling.driver_draw_ps must be positive"),
     ("negative resistance share", "resistance_share = 0.25", "resistance_share = -0.25", "decoupling.resistance_share must lie in"),
     ("missing decoupling key", "resistance_share = 0.25\n", "\n", "missing key decoupling.resistance_share"),
+    ("garbled technology", 'technology = "mim"', 'technology = "mos"', "flying_capacitor.technology must be one of"),
+    ("missing technology", 'technology = "mim"\n', "\n", "missing key flying_capacitor.technology"),
+    ("mim_mos without its table", 'technology = "mim"', 'technology = "mim_mos"', "needs a \\[mos_capacitor\\] table"),
+    ("MOS table with mim", "[inductor]", "[mos_capacitor]\nstep_um2 = 1.0\nmost_um2 = 2.0\nactiv_fraction = 0.5\ngate_per_activ = 0.8\n\n[inductor]", "contradicts flying_capacitor.technology"),
+    ("garbled edge policy", 'edges = "choose"', 'edges = "fast"', "inductor.edges must be one of"),
+    ("missing inductor table", '[inductor]\nedges = "choose"\nhard_ripple_fraction = 0.2\n', "", "missing section \\[inductor\\]"),
+    ("zero hard ripple", "hard_ripple_fraction = 0.2", "hard_ripple_fraction = 0.0", "inductor.hard_ripple_fraction must be positive"),
+    ("zero takeover", "takeover_ps = 100.0", "takeover_ps = 0.0", "drive.takeover_ps must be positive"),
+    ("Activ budget just over the kit's", "activ_budget = 0.55", "activ_budget = 0.5501", "contradicts the kit's 0.55"),
+    ("box of three numbers", "divider_box_um = [63.6, 107.3]", "divider_box_um = [63.6, 107.3, 1.0]", "area.divider_box_um must be a width and a height"),
+    ("text in a box", "driver_box_um = [954.8, 161.8]", 'driver_box_um = [954.8, "161.8"]', "area.driver_box_um must be a number"),
+    ("zero in a box", "precharge_box_um = [245.8, 231.9]", "precharge_box_um = [0.0, 231.9]", "area.precharge_box_um must be positive"),
+    ("negative armed keeper", "armed_ua = 650.0", "armed_ua = -1.0", "keeper.armed_ua must not be negative"),
+    ("trim limit of one", "trim_limit = 0.05", "trim_limit = 1.0", "keeper.trim_limit must lie in"),
+    ("missing Activ of the blocks", "blocks_activ_um2 = 21200.0\n", "\n", "missing key area.blocks_activ_um2"),
     ("unknown decoupling key", "resistance_share = 0.25", "resistance_share = 0.25\nresistance_typo = 1.0", "unknown key decoupling.resistance_typo"),
 ]
 
@@ -109,6 +124,32 @@ def test_bad_specification_fails(tmp_path, case, old, new, message):
     print(f"bad specification: {case}")
     with pytest.raises(spec.SpecError, match=message):
         spec.load(variant(tmp_path, old, new), ROOT)
+
+
+MOS_BAD = [
+    ("MOS step of zero", "step_um2 = ", "0.0", "mos_capacitor.step_um2 must be positive"),
+    ("gate over Activ of one", "gate_per_activ = ", "1.0", "mos_capacitor.gate_per_activ must lie in"),
+    ("Activ of the array as text", "activ_fraction = ", '"0.6"', "mos_capacitor.activ_fraction must be a number"),
+]
+
+
+@pytest.mark.parametrize("case, key, value, message", MOS_BAD, ids=[case[0] for case in MOS_BAD])
+def test_bad_mos_capacitor_fails(tmp_path, case, key, value, message):
+    print(f"bad MIM over MOS specification: {case}")
+    source = ROOT / "tests" / "cases" / "pa_driver_mos.toml"
+    text = source.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(key))
+    path = tmp_path / "variant.toml"
+    path.write_text(text.replace(line, key + value, 1))
+    with pytest.raises(spec.SpecError, match=message):
+        spec.load(path, ROOT)
+
+
+def test_pa_driver_mos_reads():
+    print("pa_driver_mos.toml names the MIM over MOS capacitor and differs from pa_driver.toml only where that needs")
+    loaded = spec.load(ROOT / "tests" / "cases" / "pa_driver_mos.toml", ROOT)
+    assert loaded["flying_capacitor"]["technology"] == "mim_mos"
+    assert loaded["mos_capacitor"]["activ_fraction"] <= 0.65
 
 
 def test_garbled_and_missing_files_fail(tmp_path):
@@ -133,3 +174,24 @@ def test_command_fails_with_one_line_and_writes_nothing(tmp_path, case, old, new
     assert done.returncode != 0
     assert re.fullmatch(r"bhips: [^\n]+\n", done.stderr)
     assert not out.exists()
+
+
+def test_change_sets_one_key():
+    print("a study change sets inductor.edges and nothing else")
+    loaded = spec.load(PA_DRIVER, ROOT, changes=['inductor.edges="hard"', "drive.overhead_fraction = 0.3"])
+    assert loaded["inductor"]["edges"] == "hard"
+    assert loaded["drive"]["overhead_fraction"] == 0.3
+    assert spec.load(PA_DRIVER, ROOT)["inductor"]["edges"] == "choose"
+
+
+@pytest.mark.parametrize("change, message", [
+    ("inductor.edges", "must read SECTION.KEY=VALUE"),
+    ("edges=\"hard\"", "must read SECTION.KEY=VALUE"),
+    ("inductor.sharpness=1.0", "no key inductor.sharpness"),
+    ("inductor.edges=hard", "is not TOML"),
+    ('inductor.edges="fast"', "inductor.edges must be one of"),
+])
+def test_bad_change_fails(change, message):
+    print(f"bad change {change!r}")
+    with pytest.raises(spec.SpecError, match=message):
+        spec.load(PA_DRIVER, ROOT, changes=[change])

@@ -7,7 +7,7 @@ import pytest
 
 from bhips import measure, stage_model
 from conftest import stage_record
-from decks import render, require_kit
+from decks import probe_values, render, require_kit, switch_entries
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,13 +21,6 @@ DEAD_S = 100e-12
 PERIODS = 40
 STEP_S = 2e-12
 SAMPLES = 400
-
-# probe of the gate delays
-PROBE_V = 0.1
-PROBE_STEP_S = 0.5e-12
-PROBE_OFF_S = 100e-12
-PROBE_ON_S = 600e-12
-PROBE_STOP_S = 1000e-12
 
 # drain, source and body of each switch
 TERMINALS = {"P1": ("cft", "vdd", "vdd"), "P2": ("sw", "cft", "cft"), "N2": ("sw", "cfb", "cfb"), "N1": ("cfb", "0", "0")}
@@ -162,39 +155,11 @@ def simulate(deck, folder, label):
     return output
 
 
-def switch_entries(chosen):
-    entries = {}
-    for name in stage_model.SWITCHES:
-        entry = chosen["switches"][name]
-        entries[name] = {"name": name.lower(), "model": entry["device"], "width": entry["w_um"], "length": entry["l_um"], "fingers": entry["fingers"]}
-    return entries
-
-
-# gate delays
-def probe_values(chosen, vdd):
-    """Each switch alone, turned off and on again with the bench's ramps and levels."""
-    vcf = vdd / 2
-    sources = {"P1": ("vdd", vdd), "P2": ("vdd", vdd), "N1": ("0", 0.0), "N2": ("0", 0.0)}
-    levels = {"P1": (0.0, vdd), "P2": (vdd - vcf, vdd), "N1": (vdd, 0.0), "N2": (vcf, 0.0)}
-    switches = []
-    for name, entry in switch_entries(chosen).items():
-        on, off = levels[name]
-        node, level = sources[name]
-        toward = -PROBE_V if stage_model.KIND[name] == "pmos" else PROBE_V
-        times = (0.0, PROBE_OFF_S - RAMP_S / 2, PROBE_OFF_S + RAMP_S / 2, PROBE_ON_S - RAMP_S / 2, PROBE_ON_S + RAMP_S / 2)
-        wave = " ".join(f"{moment:.6e} {value:.6g}" for moment, value in zip(times, (on, on, off, off, on)))
-        switches.append(dict(entry, source=node, drain=f"{level + toward:.6g}", gate=wave))
-    return {
-        "probe": True, "vdd": vdd, "switches": switches, "step": f"{PROBE_STEP_S:.3e}", "stop": f"{PROBE_STOP_S:.3e}",
-        "held": f"{PROBE_OFF_S - RAMP_S:.3e}", "turn_off": f"{PROBE_OFF_S:.3e}", "turn_on": f"{PROBE_ON_S:.3e}",
-    }
-
-
 # The kit's hv devices carry gate resistance, so their channels follow an ideal gate source
 # 20 to 110 ps late, and by different amounts.
 @pytest.fixture(scope="module")
 def delays(devices, chosen, tmp_path_factory):
-    deck = render("stage_waveform.sp", **probe_values(chosen, devices.vdd(CORNER)))
+    deck = render("stage_waveform.sp", **probe_values(chosen, devices.vdd(CORNER), RAMP_S))
     output = simulate(deck, tmp_path_factory.mktemp("stage_waveform_delays"), "gate delays")
     found = {}
     for name in stage_model.SWITCHES:

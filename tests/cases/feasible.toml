@@ -28,12 +28,21 @@ columns = 8
 bottom_plate_fraction = 0.007
 # the power bench's settle check voids a run whose V_CF is over 50 mV off
 vcf_offset_mv = 50.0
+# cap_cmim alone (mim), or cap_cmim over hv PMOS capacitors (mim_mos)
+technology = "mim"
 
 [switches]
 nmos_finger_um = 10.0
 pmos_finger_um = 20.0
 # the router's budget of wiring against channel resistance
 wiring_fraction = 0.10
+
+# External inductor. With soft edges L is the largest that reverses the current before every
+# rising edge; with hard edges it is sized for a peak-to-peak ripple of this fraction of the load,
+# and choose takes the better of the two by the loss model.
+[inductor]
+edges = "choose"
+hard_ripple_fraction = 0.2
 
 [drive]
 # Tapered hv inverter chains of taper 4 spent 0.49 to 0.63 of the gate energy, 0.56 in
@@ -56,6 +65,10 @@ bounce_mv = 100.0
 # that carry the zero-voltage-switching peaks, the inductor cannot return it at 2.4 V.
 flying_supply = "keeper"
 shoot_through_pc = 1.0
+# At a hard edge the incoming switch turns on when the outgoing gate crosses its threshold. This
+# is the delay from that crossing to the incoming channel, a target for the driver until the
+# driver bench measures it.
+takeover_ps = 100.0
 
 [board]
 bond_wire_ohm = 0.1
@@ -73,10 +86,36 @@ decoupling_nf = 2.0
 well_ff_per_um2 = 0.070
 
 [area]
-# driver, decoupling, divider, pre-charge and routing, until they are drawn
-other_um2 = 60000.0
+# Bounding boxes of the drawn driver, pre-charge and divider at the first point (width, height),
+# and their Activ together (18,452, 2,544 and 203 um2), measured on the cells of make gds. The
+# floorplan of bhips_stage around them is in bhips/area.py.
+driver_box_um = [954.8, 161.8]
+precharge_box_um = [245.8, 231.9]
+divider_box_um = [63.6, 107.3]
+blocks_activ_um2 = 21200.0
+# share of the stage's extent that Activ may cover (AFil.g1 allows 0.55)
+activ_budget = 0.55
 
 [sweep]
 f_min_mhz = 200.0
 f_max_mhz = 400.0
 f_step_mhz = 50.0
+
+# On-chip hv NMOS decoupling from VDD to VSS, sized against drive.bounce_mv by bhips/decoupling.py
+[decoupling]
+# each bond wire of the power bench, in series with board.bond_wire_ohm
+bond_wire_nh = 1.0
+# sg13_hv_nmos with the gate at 3.3 V, small-signal at tt: gate area, and the edges per um of width
+gate_ff_um2 = 4.37
+edge_ff_um = 0.64
+# ss holds 4.3 % less than tt; every corner but tt is taken this far under
+corner_spread = 0.05
+# channel sheet resistance at V_GS = VDD, the highest of the corners (ss, 125 C)
+channel_ohm_sq = 5120.0
+# P1's gate is charged from VDD as P1 turns on and N1's as P1 turns off, and the drivers' own
+# stages switch at both edges, so each PWM_A edge takes about half of their charge a period
+driver_share = 0.5
+# time over which the drivers take it, the turn-off that their last stages are sized for
+driver_draw_ps = 150.0
+# the capacitor's series resistance against the loop's
+resistance_share = 0.25

@@ -28,12 +28,21 @@ columns = 8
 bottom_plate_fraction = 0.007
 # the power bench's settle check voids a run whose V_CF is over 50 mV off
 vcf_offset_mv = 50.0
+# cap_cmim alone (mim), or cap_cmim over hv PMOS capacitors (mim_mos)
+technology = "mim"
 
 [switches]
 nmos_finger_um = 10.0
 pmos_finger_um = 20.0
 # the router's budget of wiring against channel resistance
 wiring_fraction = 0.10
+
+# External inductor. With soft edges L is the largest that reverses the current before every
+# rising edge; with hard edges it is sized for a peak-to-peak ripple of this fraction of the load,
+# and choose takes the better of the two by the loss model.
+[inductor]
+edges = "choose"
+hard_ripple_fraction = 0.2
 
 [drive]
 # Measured on bhips_driver by the driver bench at tt (bhips bench driver --corner tt --view
@@ -62,6 +71,10 @@ flying_supply = "keeper"
 # charge that may pass rail to rail through both switches of a pair at one edge, in the
 # driver bench
 shoot_through_pc = 1.0
+# At a hard edge the incoming switch turns on when the outgoing gate crosses its threshold. This
+# is the delay from that crossing to the incoming channel, a target for the driver until the
+# driver bench measures it.
+takeover_ps = 100.0
 
 [board]
 bond_wire_ohm = 0.1
@@ -79,11 +92,15 @@ decoupling_nf = 2.0
 well_ff_per_um2 = 0.070
 
 [area]
-# The drawn cells at the chosen point in signoff's figures (bhips_driver 148,430 um2, bhips_divider
-# 6,829 um2, bhips_precharge 54,110 um2), and 20,000 um2 for the routing. The decoupling
-# (bhips_decap, 318,400 um2) and the stage's drawn routing are not counted here; signoff's
-# stage_area row measures the drawn stage.
-other_um2 = 230000.0
+# Bounding boxes of the drawn driver, pre-charge and divider at the first point (width, height),
+# and their Activ together (18,452, 2,544 and 203 um2), measured on the cells of make gds. The
+# floorplan of bhips_stage around them is in bhips/area.py.
+driver_box_um = [954.8, 161.8]
+precharge_box_um = [245.8, 231.9]
+divider_box_um = [63.6, 107.3]
+blocks_activ_um2 = 21200.0
+# share of the stage's extent that Activ may cover (AFil.g1 allows 0.55)
+activ_budget = 0.55
 
 [sweep]
 f_min_mhz = 100.0
@@ -107,8 +124,8 @@ load_pf = 1.0
 # supply ramp with EN low, and how far V_CF may trail VDD/2 at its end
 ramp_us = 100.0
 error_pct = 1.0
-# share of that lag the pre-charge's time constant may take, the rest is left to mismatch
-tau_share = 0.5
+# time constant of the pre-charge on C_F, half the lag allowed, the rest left to mismatch
+time_constant_us = 0.5
 resistor_w_um = 2.0
 # switch on-resistance against the pre-charge resistor
 switch_share = 0.05
@@ -127,6 +144,11 @@ sense_switch_um = 20.0
 hold_mv = 100.0
 # the keeper's own draw from VDD while it returns 18 mA, an operating point of the schematic at tt
 standing_ua = 727.0
+# The keeper's draw from VDD while armed and idle after soft start, an operating point of the
+# schematic with C_F on its own (542, 452 and 650 uA at tt, ss and ff), and the largest trim of
+# the duties (half their difference) before it takes over the flying domain.
+armed_ua = 650.0
+trim_limit = 0.05
 
 # On-chip hv NMOS decoupling from VDD to VSS, sized against drive.bounce_mv by bhips/decoupling.py
 [decoupling]

@@ -4,22 +4,23 @@ bhips sizes, draws and proves the output stage of a hybrid envelope-tracking sup
 
 ## Stage sizing
 
-`bhips size stage` picks f_sw, C_F, the external inductor and the width of each switch from the specification `tests/cases/pa_driver.toml` and the device data `data/sg13g2_devices.json`, and writes `build/stage.json`, which the cell generators read. It solves the inductor current with the switch resistances at every corner, keeps the current reversed before every rising edge and the V_DS budget, and counts every loss term. [doc/sizing.rst](doc/sizing.rst) describes the model, the optimiser and its checks.
+`bhips size stage` picks f_sw, C_F, the external inductor and the width of each switch from the specification `tests/cases/pa_driver.toml` and the device data `data/sg13g2_devices.json`, and writes `build/stage.json`, which the cell generators read. It solves the inductor current with the switch resistances at every corner, chooses L between all-soft and hard rising edges by the loss model, holds the V_DS budget, and counts every loss term. Its area is the floorplan of the stage with the decoupling sized at each point, and the Activ of the stage's devices stays within 55 % of it. [doc/sizing.rst](doc/sizing.rst) describes the model, the optimiser and its checks.
 
-The chosen point, from `make stage`:
+The specification names the flying capacitor's technology. `tests/cases/pa_driver.toml` takes cap_cmim alone (`mim`), which is the stage drawn today. `tests/cases/pa_driver_mos.toml` takes cap_cmim over hv PMOS capacitors (`mim_mos`), and `make stage-mos` sizes it into `build/stage_mos.json`, which is not drawn yet. The cells are drawn at a fixed point of the first, `tests/cases/first_point.toml` (`bhips size stage --point`), the optimiser's choice of the earlier sizing, so that the drawn stage stays as it is until it moves to MIM over MOS. The points, from `make stage` and `make stage-mos`:
 
-| f_sw | C_F | L | P1 | P2 | N1 | N2 | Estimated stage area |
-|---|---|---|---|---|---|---|---|
-| 450 MHz | 31 units of 75 x 75 um | 2.12 nH | 1440 um | 3920 um | 500 um | 1960 um | 439,141 um2 |
+| Technology | f_sw | C_F at tt | L | P1 | P2 | N1 | N2 | Estimated area | Activ |
+|---|---|---|---|---|---|---|---|---|---|
+| mim, drawn | 450 MHz | 262 pF, 31 units of 75 x 75 um | 2.12 nH, soft edges | 1440 um | 3920 um | 500 um | 1960 um | 963,619 um2 | 30.7 % |
+| mim_mos | 60 MHz | 1149 pF, the same 31 units over 200,000 um2 of MOS gate | 22.70 nH, soft edges | 2760 um | 5940 um | 890 um | 4830 um | 1,099,549 um2 | 47.4 % |
 
-| Row | Limit | Worst predicted figure | Where |
+| Row | Limit | mim, worst predicted | mim_mos, worst predicted |
 |---|---|---|---|
-| efficiency | at least 80 % | 17.0 %, missed | ff, 1.2 V |
-| cf_ripple | at most 300 mV | 248 mV | ff, 1.2 V |
-| vds_peak | at most 2.2 V | 2.106 V | ff, 1.2 V |
-| stage_area | at most 1.2 mm2 | 0.439 mm2 (the drawn stage is 0.955 mm2) | |
+| efficiency | at least 80 % | 17.0 % at ff 1.2 V, missed | 68.2 % at ff 1.2 V, missed |
+| cf_ripple | at most 300 mV | 248 mV | 229 mV |
+| vds_peak | at most 2.2 V | 2.106 V | 2.147 V |
+| stage_area | at most 1.2 mm2 | 0.964 mm2 (the drawn stage is 0.955 mm2) | 1.100 mm2 |
 
-The efficiency row is predicted out of reach, and the sizing names it as missed and exits 0. The predicted efficiency at tt is 19.5 % at 1.2 V and 29.3 % at 2.4 V. Most of the loss is the drivers, whose measured energy is 2.6 (rail) and 1.6 (flying) times the switches' gate energy again, the gate charge at 450 MHz and the keeper, which takes 32.3 mW at tt with its own 2.4 mW of bias. The flying drivers' charge steps V_CF at every B edge, which pushes the ripple row, and with it f_sw, up from 300 MHz. [doc/sizing.rst](doc/sizing.rst) gives the breakdown.
+The efficiency row is predicted out of reach with both, and the sizing names it as missed and exits 0. With cap_cmim alone the drivers' measured energy (2.6 and 1.6 times the switches' gate energy again) and the keeper, which returns the flying drivers' charge, take most of the loss at 450 MHz. The optimiser's own best for it today (`make stage-best`) is 400 MHz at 17.9 %. With MIM over MOS the decoupling and the area row set the point. Soft edges step the current in P1 by up to 112 mA, and the decoupling that holds VDD within 150 mV for them leaves room for 0.9 nF of MOS capacitance, so f_sw is 60 MHz, not the 25 to 35 MHz of the plan. Hard edges would need little decoupling, but SW then runs 0.4 V or more past its rail before the incoming switch takes over, and the V_DS row fails. The MOS point also takes the next driver's and keeper's targets (30 % overhead, 50 uA armed), not measured figures. [doc/sizing.rst](doc/sizing.rst) gives the breakdown, the second simulation and three attempts with cap_cmim alone.
 
 ## Cells
 
@@ -244,7 +245,7 @@ You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspic
 | `make` | Installs what is missing into `.venv`, sizes the stage into `build/stage.json`, writes the cell plans and schematics, and draws every cell into `build/gds` |
 | `make test` | Runs the unit tests, `make check-layout`, `make check-current` and the whole sign-off, and prints the open items of `signoff/pending` |
 
-The other targets are `make stage` (the sizing alone), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
+The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
 
 ## Known gaps
 
@@ -258,7 +259,8 @@ The other targets are `make stage` (the sizing alone), `make driver-bench` (the 
 - The level shifters pull their latch nodes to VSS, below CFB, so the flying gates they drive see up to VDD across their oxide, the hv devices' rating.
 - The keeper returns the inner gates' charge all the time, not only during soft start. Its hold while the drivers switch is shown only on the schematic cells at tt and ff, because the extracted driver passes no 450 MHz PWM pulse, and the keeper_hold row is a stretch row for that reason. From a cold start V_CF sags to 1.31 V at ff before the keeper catches up, and P1 then reaches 2.174 V.
 - The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
-- The brute-force check of the optimiser sweeps the widths only at 0.8 and 1.25 times the chosen ones, and the frequency only at the chosen one and its neighbours.
+- The brute-force check of the optimiser sweeps every frequency and every C_F step, but the four widths only together, at 0.7, 1 and 1.4 times the chosen ones.
+- The MOS junction figures come from the kit's deep n-well model (ddnwpsub), because the kit has no model of a plain n-well to substrate junction. The driver overhead and the armed keeper draw of `tests/cases/pa_driver_mos.toml` are targets of the next driver and keeper, not measured figures.
 - The wiring resistance of the stage's switch paths comes from a resistance extraction of the stage without its decoupling (`make wiring-stage`), because signoff extracts the stage with capacitance only. It takes about 5 minutes and is not part of `make test`, and neither is `make wiring` on the switch cells, so CI holds the 10 % rule on no drawn cell; `tests/test_wiring.py` runs the command on small networks only. N1 has the least margin, 9.17 % of its channel. The rule is held against `channel_ohm`, the channel resistance at the worst corner, as the sizing takes it. Against the tt channel, which is about 1.5 times lower, N1's path of 0.387 Ohm is 13.8 % of its 2.81 Ohm R_on in the measured table above, so at tt the wiring is over a tenth of the channel.
 - The junctions of bhips_nsw_iso, between its p-well (B) and the isolation well (ISO) and between ISO and the substrate, are in neither its schematic nor its extracted netlist, because Magic's extraction of the kit has no device for them. A simulation of N2 leaves out their capacitance and any forward conduction.
 - The guard-ring check reads a ring's net only from a label on the ring's own Metal1. The device-list cells (bhips_driver, bhips_precharge) label their nets on the Metal3 tracks, so `make check-layout` covers only the switch cells.
