@@ -229,7 +229,7 @@ The figures below come from ``make stage`` on ``tests/cases/pa_driver.toml`` wit
      - met
    * - stage_area (um2)
      - 1,100,000
-     - 439,141
+     - 963,619
      -
      -
      -

@@ -347,3 +347,34 @@ def test_first_point_takes_l_by_the_edge_policy(devices):
     print(f"first point: L {point.design.inductance_h * 1e9:.4f} nH, the largest reversing L {soft.inductance_h * 1e9:.4f} nH, missed {missed}")
     assert point.design.inductance_h == soft.inductance_h
     assert missed == ["efficiency"]
+
+
+# choices of the optimiser
+
+def test_anchor_step_is_the_least_that_meets_the_relation_in_both_orders(devices):
+    loaded = mos_spec()
+    steps = sizing.capacitor_steps(loaded)
+    ripple = next(row.target for row in loaded.rows if row.name == "cf_ripple")
+    needed = sizing.minimum_flying_capacitance(loaded.load_a, 60e6, ripple * 1e-3)
+    forward = sizing.anchor_step(loaded, devices, 60e6, steps)
+    backward = sizing.anchor_step(loaded, devices, 60e6, list(reversed(steps)))
+    capacitance = stage_model.flying_capacitance(loaded, devices, "tt", *forward)
+    below = [step for step in steps if step[1] < forward[1]]
+    print(f"60 MHz needs {needed * 1e12:.0f} pF at {ripple:g} mV; anchor {forward[1]:,.0f} um2 of MOS with {capacitance * 1e12:.0f} pF, the same in reverse order")
+    assert forward == backward
+    assert capacitance >= needed
+    assert all(stage_model.flying_capacitance(loaded, devices, "tt", *step) < needed for step in below)
+    # a frequency that no step serves takes the largest
+    assert sizing.anchor_step(loaded, devices, 1e6, steps) == max(steps, key=lambda step: step[1])
+
+
+@pytest.mark.parametrize("order", ["over budget first", "over budget last"])
+def test_point_over_the_activ_budget_is_not_chosen(order):
+    loaded = mos_spec()
+    within = fake(0.60, 20e-9)
+    over = fake(0.70, 30e-9)
+    over.activ_ok = False
+    points = [over, within] if order == "over budget first" else [within, over]
+    chosen, missed = sizing.choose(loaded, points)
+    print(f"{order}: chose the point at {chosen.worst_efficiency() * 100:.0f} %, missed {missed}")
+    assert chosen is within
