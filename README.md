@@ -259,7 +259,8 @@ The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` a
 - The level shifters pull their latch nodes to VSS, below CFB, so the flying gates they drive see up to VDD across their oxide, the hv devices' rating.
 - The keeper returns the inner gates' charge all the time, not only during soft start. Its hold while the drivers switch is shown only on the schematic cells at tt and ff, because the extracted driver passes no 450 MHz PWM pulse, and the keeper_hold row is a stretch row for that reason. From a cold start V_CF sags to 1.31 V at ff before the keeper catches up, and P1 then reaches 2.174 V.
 - The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
-- The brute-force check of the optimiser sweeps every frequency and every C_F step, but the four widths only together, at 0.7, 1 and 1.4 times the chosen ones.
+- The sizing holds Activ to 55 % of the whole stage (AFil.g1) but not to 65 % in each 800 um window (AFil.g3). The drawn decoupling is 86 % Activ, and the MOS array is counted at 64 %.
+- The sizing's optimiser is not exhaustive. Its brute-force check (`tests/test_sizing.py`, `tests/test_sizing_mos.py`) sweeps every frequency and C_F step, but the four widths only together at three scales.
 - The MOS junction figures come from the kit's deep n-well model (ddnwpsub), because the kit has no model of a plain n-well to substrate junction. The driver overhead and the armed keeper draw of `tests/cases/pa_driver_mos.toml` are targets of the next driver and keeper, not measured figures.
 - The wiring resistance of the stage's switch paths comes from a resistance extraction of the stage without its decoupling (`make wiring-stage`), because signoff extracts the stage with capacitance only. It takes about 5 minutes and is not part of `make test`, and neither is `make wiring` on the switch cells, so CI holds the 10 % rule on no drawn cell; `tests/test_wiring.py` runs the command on small networks only. N1 has the least margin, 9.17 % of its channel. The rule is held against `channel_ohm`, the channel resistance at the worst corner, as the sizing takes it. Against the tt channel, which is about 1.5 times lower, N1's path of 0.387 Ohm is 13.8 % of its 2.81 Ohm R_on in the measured table above, so at tt the wiring is over a tenth of the channel.
 - The junctions of bhips_nsw_iso, between its p-well (B) and the isolation well (ISO) and between ISO and the substrate, are in neither its schematic nor its extracted netlist, because Magic's extraction of the kit has no device for them. A simulation of N2 leaves out their capacitance and any forward conduction.
