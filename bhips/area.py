@@ -76,7 +76,12 @@ def stage_width(spec, units, switch_boxes, decap_width_um):
     capacitor = spec["flying_capacitor"]
     mim_width, _ = capacitor_box(units, capacitor["unit_um"], int(capacitor["columns"]))
     blocks = spec["area"]
-    row = room + mim_width + 2 * plan.BLOCK_GAP + blocks["precharge_box_um"][0] + blocks["divider_box_um"][0] + room
+    beside = 2 * plan.BLOCK_GAP + blocks["precharge_box_um"][0] + blocks["divider_box_um"][0]
+    if capacitor["technology"] == "mim_mos":
+        # the blocks stand on the MIM array, beside the MOS band
+        row = room + max(mim_width, beside) + room
+    else:
+        row = room + mim_width + beside + room
     return max(decap_width_um + 2 * plan.EDGE, x + room, row, room + blocks["driver_box_um"][0] + room)
 
 
@@ -94,25 +99,35 @@ def mos_footprint_um2(spec, mos_um2):
 
 
 def cf_row(spec, units, mos_um2, width_um):
-    """Height of the C_F row, and the MOS array's footprint, width and height.
+    """Height of the C_F row, and the MOS array's footprint, band and well outline.
 
-    The MOS array lies under the MIM units and fills the row around the pre-charge and the divider."""
+    The MOS array lies under the MIM units and fills a band above them over the whole row, but for
+    a notch at its top right, where the pre-charge and the divider stand."""
     plan = floorplan()
     capacitor = spec["flying_capacitor"]
     blocks = spec["area"]
-    _, mim_height = capacitor_box(units, capacitor["unit_um"], int(capacitor["columns"]))
-    base = max(mim_height, blocks["precharge_box_um"][1], blocks["divider_box_um"][1])
+    mim_width, mim_height = capacitor_box(units, capacitor["unit_um"], int(capacitor["columns"]))
     footprint = mos_footprint_um2(spec, mos_um2)
     if footprint <= 0:
-        return base, (0.0, 0.0, 0.0)
+        return max(mim_height, blocks["precharge_box_um"][1], blocks["divider_box_um"][1]), None
+
+    # notch for the blocks, and the band around it
     span = width_um - 2 * side_room()
-    blocked = (blocks["precharge_box_um"][0] + plan.BLOCK_GAP) * blocks["precharge_box_um"][1] + (blocks["divider_box_um"][0] + plan.BLOCK_GAP) * blocks["divider_box_um"][1]
-    height = max(base, (footprint + blocked) / span)
-    return height, (footprint, span, height)
+    notch = (blocks["precharge_box_um"][0] + blocks["divider_box_um"][0] + 2 * plan.BLOCK_GAP,
+             max(blocks["precharge_box_um"][1], blocks["divider_box_um"][1]) + plan.BLOCK_GAP)
+    under = mim_width * mim_height
+    rest = max(0.0, footprint - under)
+    band_height = max(notch[1], (rest + notch[0] * notch[1]) / span)
+    if footprint < under:
+        outline = 2 * (mim_width + footprint / mim_width)
+    else:
+        outline = 2 * (max(mim_width, span) + mim_height + band_height)
+    block = {"footprint_um2": footprint, "band_width_um": span, "band_height_um": band_height, "notch_um": notch, "outline_um": outline}
+    return mim_height + band_height, block
 
 
 def mos_block(spec, mos_um2, decap_width_um=1000.0):
-    """Footprint, width and height of the MOS array in a stage as wide as its decoupling."""
+    """The MOS array of cf_row in a stage as wide as its decoupling."""
     plan = floorplan()
     width = max(decap_width_um + 2 * plan.EDGE, 2 * side_room() + spec["area"]["driver_box_um"][0])
     _, block = cf_row(spec, spec_units(spec), mos_um2, width)

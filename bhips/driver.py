@@ -6,6 +6,7 @@ from pathlib import Path
 
 from bhips.devices import DeviceData
 from bhips.errors import BhipsError
+from bhips.layout.rules import MAXIMUM_FINGERS
 from bhips.records import read_json
 
 NMOS = "sg13_hv_nmos"
@@ -123,7 +124,18 @@ class Builder:
         self.names.add(name)
         fingers, total = split(width, device)
         length = LENGTH_UM[device] if length is None else length
-        self.devices.append(Device(name, device, domain, total, length, fingers, drain, gate, source))
+
+        # a device over the layout's finger limit is drawn as equal parts in parallel
+        parts = math.ceil(fingers / MAXIMUM_FINGERS)
+        if parts > 1:
+            fingers, total = split(width / parts, device)
+        for index in range(parts):
+            part = name if index == 0 else f"{name}_{index + 1}"
+            if index:
+                if part in self.names:
+                    raise DriverError(f"device {part} is defined twice")
+                self.names.add(part)
+            self.devices.append(Device(part, device, domain, total, length, fingers, drain, gate, source))
 
     def load_um(self, net):
         """Gate width hung on a net."""

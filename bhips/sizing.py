@@ -608,7 +608,10 @@ def cell_sizes(spec, point):
     capacitor = spec["flying_capacitor"]
     sizes["bhips_cf"] = {"units": point.design.units, "unit_um": capacitor["unit_um"], "columns": int(min(capacitor["columns"], point.design.units))}
     if point.design.mos_um2 > 0:
+        _, block = area.cf_row(spec, point.design.units, point.design.mos_um2, point.box_um[0])
         sizes["bhips_cf"]["mos_um2"] = round(point.design.mos_um2, 1)
+        sizes["bhips_cf"]["band_width_um"] = math.floor(block["band_width_um"] * 10) / 10
+        sizes["bhips_cf"]["notch_um"] = [math.ceil(side * 10) / 10 for side in block["notch_um"]]
     return sizes
 
 

@@ -141,8 +141,8 @@ def junction_capacitance(spec, devices, corner, mos_um2):
     """The MOS capacitors' n-well to the substrate, on CFT, over the swing the well sees."""
     if mos_um2 <= 0:
         return 0.0
-    footprint, width, height = area.mos_block(spec, mos_um2)
-    return (footprint * devices.well_area_ff_um2(corner) + 2 * (width + height) * devices.well_edge_ff_um(corner)) * 1e-15
+    block = area.mos_block(spec, mos_um2)
+    return (block["footprint_um2"] * devices.well_area_ff_um2(corner) + block["outline_um"] * devices.well_edge_ff_um(corner)) * 1e-15
 
 
 def cell_area_per_um(kind, isolated=False):

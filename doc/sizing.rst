@@ -108,14 +108,14 @@ The specification names the file of limits and the rows that bind the stage. It 
    * - ``sweep``
      - the switching frequencies tried
 
-``tests/cases/pa_driver.toml`` is the specification of the stage. ``tests/cases/pa_driver_mos.toml`` is the same stage with ``mim_mos``. It also changes what that point needs: the trim returns the flying-domain charge with the keeper armed, the drivers' overhead and the keeper's armed draw are the targets of the next driver and keeper (30 % and 50 uA), the decoupling may let VDD move by 150 mV, the pre-charge's time constant is 10 us, and the sweep runs from 20 to 250 MHz. ``tests/cases/feasible.toml`` is a test case whose own limits file asks for an efficiency of 25 %, so that its sweep has points that meet every row.
+``tests/cases/pa_driver.toml`` is the specification of the stage. ``tests/cases/pa_driver_mos.toml`` is the same stage with ``mim_mos``. It also changes what that point needs: the trim returns the flying-domain charge with the keeper armed, the drivers' overhead and the keeper's armed draw are the targets of the next driver and keeper (30 % and 50 uA), the decoupling may let VDD move by 150 mV, the pre-charge's time constant is 10 us, the MIM units run in 12 columns, the pre-charge's box is the one drawn at this point (224.6 x 154.2 um), and the sweep runs from 20 to 250 MHz. Its driver box is still the first point's, because today's driver, drawn at this point's widths, grows to 1624 um and the next driver is to be designed for this point. ``tests/cases/feasible.toml`` is a test case whose own limits file asks for an efficiency of 25 %, so that its sweep has points that meet every row.
 
 Model
 -----
 
 For each corner and output voltage the model solves the inductor current over one period. In each of the states (PWM_A, PWM_B) the switch node sees an open-circuit voltage (0, V_CF, VDD - V_CF or VDD) through the channel and wiring resistance of the two switches that conduct, so the current in each state is an exponential towards its own final value. The periodic start current follows from the product of the states. The falling edges of PWM_A and PWM_B stay 180 degrees apart and the rising edges move. The two duties are solved so that the mean current is the load current and the inductor returns the charge that the flying domain needs. With ``flying_supply = "keeper"`` the keeper returns it instead and the inductor's net charge on C_F is zero. With ``"inductor"`` the trim of the duties returns it, and a ``[keeper]`` table keeps the keeper armed on ``armed_ua``, counted in the keeper term. Where the trim (half the difference of the duties) would pass ``trim_limit``, the keeper takes the flying domain over in that case, and the term is the charge it returns plus ``standing_ua``.
 
-C_F is the MIM units at the corner's cap_cmim density, plus, with ``mim_mos``, the MOS gate area at the device data's MOS capacitance at V_CF = VDD/2. The MOS array's well is its drawn area, the gate area over ``activ_fraction`` times ``gate_per_activ``, laid under the MIM units and around the pre-charge and divider in the C_F row of the stage. Its junction to the substrate, the well's area and edge at the data's well figures, is a capacitance of CFT to ground, so it moves with the top plate at every A edge.
+C_F is the MIM units at the corner's cap_cmim density, plus, with ``mim_mos``, the MOS gate area at the device data's MOS capacitance at V_CF = VDD/2. The MOS array's well is its drawn area, the gate area over ``activ_fraction`` times ``gate_per_activ``, laid under the MIM units and in a band above them across the C_F row, but for a notch at the band's top right where the pre-charge and the divider stand. The MIM units then run in 12 columns at the bottom of the row, so that every switch's strap lands on a unit. Its junction to the substrate, the well's area and edge at the data's well figures, is a capacitance of CFT to ground, so it moves with the top plate at every A edge.
 
 From that current the model takes:
 
@@ -301,7 +301,7 @@ The figures below come from ``make stage-mos`` on ``tests/cases/pa_driver_mos.to
      - 1149 pF: 31 units of 75 x 75 um (262 pF) over 200,000 um2 of MOS gate (887 pF); 11.50 pF of junction on CFT (1.0 %)
      - 22.70 nH, soft edges
      - P1 2760, P2 5940, N1 890, N2 4830 um
-     - 1,099,549 um2 (1046.7 x 1050.5 um), Activ 47.4 % (decoupling 268,353, MOS 219,780, switches 11,534 and blocks 21,200 um2)
+     - 1,092,311 um2 (1046.7 x 1043.6 um), Activ 47.7 % (decoupling 268,353, MOS 219,780, switches 11,534 and blocks 21,200 um2)
 
 .. list-table:: Predicted rows
    :header-rows: 1

@@ -78,10 +78,21 @@ def test_last_stage_follows_switch_width():
 
 def test_detector_scale_moves_only_the_sense_devices():
     sizes, devices = driver.load(STAGE)
-    base = {part.name: part.w_um for part in driver.build(sizes, devices)}
-    scaled = {part.name: part.w_um for part in driver.build(sizes, devices, detector_scale=2.0)}
+    base = widths_by_device(driver.build(sizes, devices))
+    scaled = widths_by_device(driver.build(sizes, devices, detector_scale=2.0))
     changed = {name for name in base if abs(base[name] - scaled[name]) > 0.02}
     assert changed == {"sense_p1_n", "sense_n1_p", "sense_p2_n", "sense_n2_p"}
+
+
+def widths_by_device(parts):
+    """Gate width of each device, its parallel parts added together."""
+    names = {part.name for part in parts}
+    widths = {}
+    for part in parts:
+        stem, _, index = part.name.rpartition("_")
+        name = stem if index.isdigit() and stem in names else part.name
+        widths[name] = widths.get(name, 0.0) + part.w_um
+    return widths
 
 
 def test_missing_stage(tmp_path):
@@ -131,3 +142,23 @@ def test_flying_outputs_wait_for_the_supply(schematic, tmp_path, vcf, on):
     print(f"driver: V_CF {vcf} V, GN2 {gn2:.3f} V, GP2 {gp2:.3f} V")
     assert abs(gn2 - (vcf if on else 0.0)) < 0.05
     assert abs(gp2 - vcf) < 0.05
+
+
+def test_wide_device_is_split_into_equal_parts():
+    builder = driver.Builder()
+    builder.add("wide", driver.PMOS, "flying", 20.0 * 450, "out", "in", "CFT")
+    builder.add("edge", driver.NMOS, "rail", 10.0 * 200, "out", "in", "VSS")
+    parts = [device for device in builder.devices if device.name.startswith("wide")]
+    print(f"driver: {[(part.name, part.fingers, part.w_um) for part in builder.devices]}")
+    assert [part.name for part in parts] == ["wide", "wide_2", "wide_3"]
+    assert all(part.fingers == 150 and part.w_um == pytest.approx(3000.0) for part in parts)
+    assert all((part.drain, part.gate, part.source) == ("out", "in", "CFT") for part in parts)
+    edge = [device for device in builder.devices if device.name.startswith("edge")]
+    assert len(edge) == 1 and edge[0].fingers == 200
+
+
+def test_split_part_name_taken_fails():
+    builder = driver.Builder()
+    builder.add("wide_2", driver.PMOS, "flying", 20.0, "out", "in", "CFT")
+    with pytest.raises(driver.DriverError, match="wide_2 is defined twice"):
+        builder.add("wide", driver.PMOS, "flying", 20.0 * 300, "out", "in", "CFT")

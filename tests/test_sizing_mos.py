@@ -36,12 +36,12 @@ def hard_design(loaded, frequency=30e6):
 
 def test_junction_capacitance_by_hand(devices):
     loaded = mos_spec()
-    footprint, width, height = area.mos_block(loaded, MOS_UM2)
-    hand = (footprint * devices.well_area_ff_um2("tt") + 2 * (width + height) * devices.well_edge_ff_um("tt")) * 1e-15
+    block = area.mos_block(loaded, MOS_UM2)
+    hand = (block["footprint_um2"] * devices.well_area_ff_um2("tt") + block["outline_um"] * devices.well_edge_ff_um("tt")) * 1e-15
     model = stage_model.junction_capacitance(loaded, devices, "tt", MOS_UM2)
     mos = loaded["mos_capacitor"]
-    print(f"junction: {MOS_UM2:,.0f} um2 of gate in {footprint:,.0f} um2 of well ({width:.0f} x {height:.0f} um), hand {hand * 1e12:.3f} pF, model {model * 1e12:.3f} pF")
-    assert footprint == pytest.approx(MOS_UM2 / (mos["activ_fraction"] * mos["gate_per_activ"]))
+    print(f"junction: {MOS_UM2:,.0f} um2 of gate in {block['footprint_um2']:,.0f} um2 of well, outline {block['outline_um']:.0f} um, hand {hand * 1e12:.3f} pF, model {model * 1e12:.3f} pF")
+    assert block["footprint_um2"] == pytest.approx(MOS_UM2 / (mos["activ_fraction"] * mos["gate_per_activ"]))
     assert model == pytest.approx(hand, rel=1e-9)
     assert stage_model.junction_capacitance(loaded, devices, "tt", 0.0) == 0.0
 
@@ -237,16 +237,31 @@ def test_stage_box_by_hand():
     assert height == pytest.approx(hand_height)
 
 
-def test_mos_widens_the_capacitor_row():
+def test_mos_fills_under_the_mim_then_the_band():
     loaded = mos_spec()
-    width = 1024.8
-    empty, _ = area.cf_row(loaded, 23, 0.0, width)
-    full, (footprint, span, height) = area.cf_row(loaded, 23, 400000.0, width)
-    blocked = (245.8 + 10) * 231.9 + (63.6 + 10) * 107.3
-    print(f"C_F row {empty:.1f} um without MOS, {full:.1f} um with 400,000 um2 of gate ({footprint:,.0f} um2 over {span:.1f} um)")
-    assert span == pytest.approx(width - 70)
-    assert full == pytest.approx((footprint + blocked) / span)
-    assert full > empty
+    width = 1046.7
+    mim_width, mim_height = area.capacitor_box(31, 75.0, 12)
+    blocks = loaded["area"]
+    notch = (blocks["precharge_box_um"][0] + blocks["divider_box_um"][0] + 20, max(blocks["precharge_box_um"][1], blocks["divider_box_um"][1]) + 10)
+    empty, none = area.cf_row(loaded, 31, 0.0, width)
+    small, under = area.cf_row(loaded, 31, 40000.0, width)
+    full, band = area.cf_row(loaded, 31, 400000.0, width)
+    print(f"C_F row {empty:.1f} um without MOS, {small:.1f} um with 40,000 um2 of gate, {full:.1f} um with 400,000 um2")
+
+    # band over the whole span but the blocks' notch
+    span = width - 70
+    hand_height = (band["footprint_um2"] - mim_width * mim_height + notch[0] * notch[1]) / span
+    assert none is None
+    assert band["band_width_um"] == pytest.approx(span)
+    assert band["notch_um"] == pytest.approx(notch)
+    assert hand_height > notch[1]
+    assert full == pytest.approx(mim_height + hand_height)
+    assert band["outline_um"] == pytest.approx(2 * (span + mim_height + hand_height))
+
+    # a small array lies under the MIM units, and the notch sets the row
+    assert under["band_height_um"] == pytest.approx(notch[1])
+    assert small == pytest.approx(mim_height + notch[1])
+    assert under["outline_um"] == pytest.approx(2 * (mim_width + under["footprint_um2"] / mim_width))
 
 
 # the sized stage of pa_driver_mos.toml

@@ -23,7 +23,7 @@ stage_area = 100000.0
 [flying_capacitor]
 mim_budget_um2 = 174800.0
 unit_um = 75.0
-columns = 8
+columns = 12
 # Metal5 plate to substrate, from the extracted wiring of bhips_cf (1.83 pF on 262 pF)
 bottom_plate_fraction = 0.007
 # the power bench's settle check voids a run whose V_CF is over 50 mV off
@@ -108,11 +108,14 @@ decoupling_nf = 2.0
 well_ff_per_um2 = 0.070
 
 [area]
-# Bounding boxes of the drawn driver, pre-charge and divider at the first point (width, height),
-# and their Activ together (18,452, 2,544 and 203 um2), measured on the cells of make gds. The
-# floorplan of bhips_stage around them is in bhips/area.py.
+# Bounding boxes of the drawn driver, pre-charge and divider (width, height), and their Activ
+# together (18,452, 2,544 and 203 um2 at the first point), measured on the cells of make gds. The
+# pre-charge is the one drawn from this specification's 60 MHz point, with its resistors for 10 us
+# on 1149 pF. The driver is the first point's, because today's driver grows to 1624 um at this
+# point's widths and the next driver is to be designed for it. The floorplan of bhips_stage around
+# them is in bhips/area.py.
 driver_box_um = [954.8, 161.8]
-precharge_box_um = [245.8, 231.9]
+precharge_box_um = [224.6, 154.2]
 divider_box_um = [63.6, 107.3]
 blocks_activ_um2 = 21200.0
 # share of the stage's extent that Activ may cover (AFil.g1 allows 0.55)

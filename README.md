@@ -11,14 +11,14 @@ The specification names the flying capacitor's technology. `tests/cases/pa_drive
 | Technology | f_sw | C_F at tt | L | P1 | P2 | N1 | N2 | Estimated area | Activ |
 |---|---|---|---|---|---|---|---|---|---|
 | mim, drawn | 450 MHz | 262 pF, 31 units of 75 x 75 um | 2.12 nH, soft edges | 1440 um | 3920 um | 500 um | 1960 um | 963,619 um2 | 30.7 % |
-| mim_mos | 60 MHz | 1149 pF, the same 31 units over 200,000 um2 of MOS gate | 22.70 nH, soft edges | 2760 um | 5940 um | 890 um | 4830 um | 1,099,549 um2 | 47.4 % |
+| mim_mos | 60 MHz | 1149 pF, the same 31 units over 200,000 um2 of MOS gate | 22.70 nH, soft edges | 2760 um | 5940 um | 890 um | 4830 um | 1,092,311 um2 | 47.7 % |
 
 | Row | Limit | mim, worst predicted | mim_mos, worst predicted |
 |---|---|---|---|
 | efficiency | at least 80 % | 17.0 % at ff 1.2 V, missed | 68.2 % at ff 1.2 V, missed |
 | cf_ripple | at most 300 mV | 248 mV | 229 mV |
 | vds_peak | at most 2.2 V | 2.106 V | 2.147 V |
-| stage_area | at most 1.2 mm2 | 0.964 mm2 (the drawn stage is 0.955 mm2) | 1.100 mm2 |
+| stage_area | at most 1.2 mm2 | 0.964 mm2 (the drawn stage is 0.955 mm2) | 1.092 mm2 |
 
 The efficiency row is predicted out of reach with both, and the sizing names it as missed and exits 0. With cap_cmim alone the drivers' measured energy (2.6 and 1.6 times the switches' gate energy again) and the keeper, which returns the flying drivers' charge, take most of the loss at 450 MHz. The optimiser's own best for it today (`make stage-best`) is 400 MHz at 17.9 %. With MIM over MOS the decoupling and the area row set the point. Soft edges step the current in P1 by up to 112 mA, and the decoupling that holds VDD within 150 mV for them leaves room for 0.9 nF of MOS capacitance, so f_sw is 60 MHz, not the 25 to 35 MHz of the plan. Hard edges would need little decoupling, but SW then runs 0.4 V or more past its rail before the incoming switch takes over, and the V_DS row fails. The MOS point also takes the next driver's and keeper's targets (30 % overhead, 50 uA armed), not measured figures. [doc/sizing.rst](doc/sizing.rst) gives the breakdown, the second simulation and three attempts with cap_cmim alone.
 
