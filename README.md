@@ -220,7 +220,7 @@ On the extracted cells the hold is void at every corner, because the extracted b
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | stage_area (bhips_stage.area_um2) | 955,340 um2, 1014.8 x 941.4 um | at most 1.2 mm2 | signoff run, lvs |
-| MIM of the stage | 174,375 um2 in 31 units of 5,625 um2 | at most 174,800 um2, and 5,625 um2 a device | make check-mim |
+| MIM of the stage | 174,375 um2 in 31 units of 5,625 um2 | at most 174,800 um2, and 5,625 um2 a device | signoff run, drc |
 | worst routed wire | 41.25 mA in 45.0 mA (CFT to the pre-charge, TopMetal1) | its capacity | make check-current |
 | worst routed cut array | 21.9 mA in 22.4 mA (VDD into the driver, TopVia1) | its capacity | make check-current |
 
@@ -245,7 +245,7 @@ You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspic
 | `make` | Installs what is missing into `.venv`, sizes the stage into `build/stage.json`, writes the cell plans and schematics, and draws every cell into `build/gds` |
 | `make test` | Runs the unit tests, `make check-layout`, `make check-current` and the whole sign-off, and prints the open items of `signoff/pending` |
 
-The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
+The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
 
 ## Known gaps
 
@@ -283,6 +283,6 @@ The planted faults are patches in `tests/faults`, each applied by `signoff` to a
 
 Each fault's build redraws only the cells its patch touches (`make gds-switches` or `make gds-stage`) over the cells already drawn.
 
-The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, the pre-charge's and keeper's figures of the tables above, and the stage's supply move after an edge (vdd_move, at tt). signoff extracts bhips_decap and bhips_stage with capacitance only, because Magic's resistance extraction of the decoupling does not end in CI's time. signoff's drc counts the MIM of every listed cell together against MIM.gR, so that item stands in `signoff/pending` as a 'tool:' row for bhips_cf and bhips_stage, and `make check-mim` holds the stage to the limit. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet.
+The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, the pre-charge's and keeper's figures of the tables above, and the stage's supply move after an edge (vdd_move, at tt). signoff extracts bhips_decap and bhips_stage with capacitance only, because Magic's resistance extraction of the decoupling does not end in CI's time. signoff's drc counts the MIM of every listed cell together against MIM.gR, so bhips_cf and bhips_decap are signed off inside bhips_stage only, and `signoff/cells.toml` lists them for the extractions the tests read. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet.
 
 The answers to the design review are in `doc/design_review.rst`.
