@@ -656,6 +656,7 @@ def stage_record(spec, devices_path, point, missed, command):
             "cases": {corner: {f"{vout:g}": round(value, 4) for vout, value in by_vout.items()} for corner, by_vout in figures["cases"].items()},
         })
     wiring = spec["switches"]["wiring_fraction"]
+    typical = next(corner.name for corner in spec.corners if corner.process == "tt")
     switches = {}
     for name in SWITCHES:
         kind = KIND[name]
@@ -672,6 +673,7 @@ def stage_record(spec, devices_path, point, missed, command):
             "rms_ma": round(max(operation.switch_rms_a[name] for operation in point.operations) * 1e3, 3),
             "peak_ma": round(max(operation.peak_a for operation in point.operations) * 1e3, 3),
             "channel_ohm": round(worst_channel, 4),
+            "channel_tt_ohm": round(max(operation.channel_ohm[name] for operation in point.operations if operation.corner == typical), 4),
             "wiring_budget_ohm": round(worst_channel * wiring, 4),
         }
     capacitor = spec["flying_capacitor"]

@@ -27,7 +27,7 @@ STAGE_NETS = {
     "N2": ("SW", "CFB", "GN2"),
     "N1": ("CFB", "VSS", "GN1"),
 }
-RECORD_KEYS = ("cell", "device", "fingers", "finger_w_um", "l_um", "channel_ohm", "wiring_budget_ohm")
+RECORD_KEYS = ("cell", "device", "fingers", "finger_w_um", "l_um", "channel_ohm", "channel_tt_ohm", "wiring_budget_ohm")
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 VALUE = re.compile(r"((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?", re.IGNORECASE)
@@ -281,6 +281,7 @@ class Result:
     source_ohm: float
     channel_ohm: float
     assumed_ohm: float
+    channel_tt_ohm: float
 
     @property
     def path_ohm(self):
@@ -294,6 +295,10 @@ class Result:
     def share(self):
         return self.path_ohm / self.channel_ohm
 
+    @property
+    def share_tt(self):
+        return self.path_ohm / self.channel_tt_ohm
+
 
 def read_stage(path):
     stage = read_json(path, WiringError, "no such file", "; run make stage")
@@ -306,7 +311,7 @@ def read_stage(path):
             raise WiringError(f"{path}: switch {name} has no {', '.join(missing)}")
         if not isinstance(record["fingers"], int) or isinstance(record["fingers"], bool) or record["fingers"] < 1:
             raise WiringError(f"{path}: switch {name} has {record['fingers']} fingers")
-        for key in ("finger_w_um", "l_um", "channel_ohm", "wiring_budget_ohm"):
+        for key in ("finger_w_um", "l_um", "channel_ohm", "channel_tt_ohm", "wiring_budget_ohm"):
             number = record[key]
             if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
                 raise WiringError(f"{path}: switch {name} has {key} {number}")
@@ -418,14 +423,14 @@ def measure(netlist_path, switches):
             switch.name, netlist.cell, len(switch.fingers),
             network.resistance(switch.drain_end, drains),
             network.resistance(switch.source_end, sources),
-            float(record["channel_ohm"]), float(record["wiring_budget_ohm"]),
+            float(record["channel_ohm"]), float(record["wiring_budget_ohm"]), float(record["channel_tt_ohm"]),
         ))
     return results
 
 
 def report(results):
     """Print the table and the worst share; true when every share is under the limit."""
-    header = ("switch", "netlist", "fingers", "drain", "source", "path", "channel", "share", "budget", "assumed", "verdict")
+    header = ("switch", "netlist", "fingers", "drain", "source", "path", "channel", "share", "budget", "assumed", "verdict", "channel tt", "share tt")
     rows = [header]
     for result in results:
         verdict = "pass" if result.share < SHARE_LIMIT else "FAIL"
@@ -433,11 +438,19 @@ def report(results):
             result.name, result.netlist, str(result.fingers),
             f"{result.drain_ohm:.4f}", f"{result.source_ohm:.4f}", f"{result.path_ohm:.4f}", f"{result.channel_ohm:.4f}",
             f"{100 * result.share:.2f} %", f"{result.budget_ohm:.4f}", f"{result.assumed_ohm:.4f}", verdict,
+            f"{result.channel_tt_ohm:.4f}", f"{100 * result.share_tt:.2f} %",
         ))
     widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
     for row in rows:
         print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
-    print("Resistances in Ohm. The budget is 10 % of the channel resistance, the assumed value is the sizing's.")
+    print("Resistances in Ohm. The channel is the sizing's worst corner, and the budget 10 % of it; the assumed value is the sizing's.")
+
+    # tt, printed beside the verdict, which the sizing's budget sets at the worst corner
+    worst_tt = max(results, key=lambda result: result.share_tt)
+    print(f"worst at tt: {worst_tt.name} ({worst_tt.netlist}) at {100 * worst_tt.share_tt:.2f} % of its channel at tt")
+    over_tt = [result for result in results if result.share_tt >= SHARE_LIMIT]
+    if over_tt:
+        print("over 10 % of the channel at tt: " + ", ".join(f"{result.name} {100 * result.share_tt:.2f} %" for result in over_tt))
 
     worst = max(results, key=lambda result: result.share)
     print(f"worst: {worst.name} ({worst.netlist}) at {100 * worst.share:.2f} % of its channel")

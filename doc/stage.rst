@@ -102,7 +102,7 @@ Results
      - 174,800 um2, 5,625 um2 a device
      - ``signoff run``, drc (MIM.gR and MIM.g)
    * - wiring of P1, P2, N2, N1
-     - 4.86, 3.97, 5.94, 9.17 % of the channel
+     - 4.86, 3.97, 5.94, 9.17 % of the channel at the sizing's worst corner, 7.73, 5.55, 10.18, 13.77 % of it at tt
      - under 10 %
      - ``make wiring-stage``
    * - supply move after P1's turn-off, tt, 1.2 V
@@ -137,3 +137,5 @@ Checks
      - ``signoff run`` faults
 
 ``signoff run`` drc counts the MIM of every listed cell together against MIM.gR, so bhips_cf and bhips_decap are not listed in ``signoff/bhips.toml`` and are checked inside the stage alone. ``signoff/cells.toml`` lists them so that ``make extract`` writes their netlists for the cell tests. A ``signoff run --only drc`` of the library without them passed all 8 cells, MIM.gR of the stage included.
+
+``make wiring`` judges each path against 10 % of its channel resistance at the sizing's worst corner, the highest one, where the budget of ``build/stage.json`` is set, and prints its share of the channel at tt beside it. At tt, N2 (10.18 %) and N1 (13.77 %) are over 10 % of their channel (``make wiring-stage`` on the stage as drawn). That is a listed miss, and it stands until the stage is redrawn at its next point.

@@ -66,7 +66,33 @@ def test_budget_and_assumed_columns(capsys):
     assert result.assumed_ohm == pytest.approx(0.5)
     code, output, _ = run(capsys, CELLS, "wiring_ladder.spice")
     assert code == 0
-    assert re.search(r"^P1\s+wiring_ladder\s+3\s+2\.2222\s+1\.5556\s+3\.7778\s+40\.0000\s+9\.44 %\s+4\.0000\s+0\.5000\s+pass$", output, re.MULTILINE)
+    assert re.search(r"^P1\s+wiring_ladder\s+3\s+2\.2222\s+1\.5556\s+3\.7778\s+40\.0000\s+9\.44 %\s+4\.0000\s+0\.5000\s+pass\s+26\.6667\s+14\.17 %$", output, re.MULTILINE)
+
+
+# tt beside the worst corner
+def test_share_at_tt_by_hand(capsys):
+    print("ladder: 34/9 Ohm against 80/3 Ohm of channel at tt is 14.17 %, printed but not judged")
+    result = results_of("wiring_ladder.spice")["P1"]
+    assert result.share_tt == pytest.approx(34 / 9 / (80 / 3), rel=1e-5)
+    code, output, _ = run(capsys, CELLS, "wiring_ladder.spice")
+    assert code == 0
+    assert "worst at tt: P1 (wiring_ladder) at 14.17 % of its channel at tt" in output
+    assert "over 10 % of the channel at tt: P1 14.17 %" in output
+
+
+@pytest.mark.parametrize("netlists", [("wiring_ladder.spice", "wiring_star.spice"), ("wiring_star.spice", "wiring_ladder.spice")])
+def test_worst_at_tt(capsys, netlists):
+    print(f"worst at tt of {', '.join(netlists)}: the ladder at 14.17 % against the star at 10.62 %")
+    code, output, _ = run(capsys, CELLS, *netlists)
+    assert "worst at tt: P1 (wiring_ladder) at 14.17 %" in output
+    assert "over 10 % of the channel at tt: P1 14.17 %, P2 10.62 %" in output or "over 10 % of the channel at tt: P2 10.62 %, P1 14.17 %" in output
+
+
+@pytest.mark.parametrize("netlist, listed", [("wiring_over.spice", True), ("wiring_under.spice", False)])
+def test_just_past_at_tt(capsys, netlist, listed):
+    print(f"{netlist}: channel at tt equal to the worst corner's, so {'10.01' if listed else '9.99'} % at tt")
+    _, output, _ = run(capsys, CELLS, netlist)
+    assert ("over 10 % of the channel at tt" in output) == listed
 
 
 # worst of several
@@ -159,7 +185,7 @@ def test_garbled_lines(tmp_path, capsys, fault):
     assert "wiring: ERROR" in output.err and "PASS" not in output.out
 
 
-@pytest.mark.parametrize("fault", ["no N2", "no channel", "zero channel", "text for fingers", "not JSON"])
+@pytest.mark.parametrize("fault", ["no N2", "no channel", "zero channel", "no channel at tt", "text for fingers", "not JSON"])
 def test_stage_record_faults(tmp_path, capsys, fault):
     text = STAGE.read_text()
     if fault == "no N2":
@@ -168,6 +194,8 @@ def test_stage_record_faults(tmp_path, capsys, fault):
         text, message = json.dumps(record), "stage.json has no switch N2"
     elif fault == "no channel":
         text, message = text.replace('"channel_ohm": 4.0, ', "", 1), "switch P2 has no channel_ohm"
+    elif fault == "no channel at tt":
+        text, message = text.replace('"channel_tt_ohm": 2.6667, ', "", 1), "switch P2 has no channel_tt_ohm"
     elif fault == "zero channel":
         text, message = text.replace('"channel_ohm": 4.0', '"channel_ohm": 0', 1), "switch P2 has channel_ohm 0"
     elif fault == "text for fingers":
