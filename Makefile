@@ -42,6 +42,11 @@ stage-mos: $(BUILD)/stage_mos.json
 $(BUILD)/stage_mos.json: $(MOS_SPEC) $(DEVICES) signoff/bhips.limits.toml $(wildcard bhips/*.py) | install
 	$(PYTHON) -m bhips.cli size stage --spec $(MOS_SPEC) --devices $(DEVICES) --out $@
 
+# the committed copy of the MIM over MOS record that pytest reads; remake it after a change to the sizing
+.PHONY: stage-mos-case
+stage-mos-case: $(BUILD)/stage_mos.json
+	cp $(BUILD)/stage_mos.json tests/cases/stage_mos.json
+
 # cell plans and schematics
 views: $(if $(filter $(BUILD)/stage.json,$(SIZES)),stage)
 	$(PYTHON) -m bhips.cli layout --sizes $(SIZES) --build $(BUILD)
@@ -113,12 +118,32 @@ check-current:
 driver-bench: | install
 	$(PYTHON) -m bhips.cli bench driver --stage $(SIZES) --corner all --view schematic --jobs 2
 
+# The long comparisons that pytest runs short, in full: the tests marked full, and every frequency,
+# corner and run of the others. None is part of make test.
+FULL_PYTEST = $(PYTHON) -m pytest -v -s --full
+.PHONY: sizing-check stage-mos-check driver-runs full-checks
+full-checks: sizing-check stage-mos-check driver-runs
+
+# the optimiser on every frequency of the feasible case and pa_driver.toml, and the brute-force grid
+# on those and on build/stage_mos.json
+sizing-check: $(BUILD)/stage_mos.json
+	BHIPS_STAGE_MOS_RECORD=$(BUILD)/stage_mos.json $(FULL_PYTEST) tests/test_sizing.py tests/test_sizing_mos.py
+
+# build/stage_mos.json in ngspice with and without the junction
+stage-mos-check: $(BUILD)/stage_mos.json
+	BHIPS_STAGE_MOS_RECORD=$(BUILD)/stage_mos.json $(FULL_PYTEST) tests/test_stage_model_mos.py
+
+# the driver bench at every corner and output, the detector sweep and the extracted switch cells;
+# it reads build/spice and build/extracted (make gds extract)
+driver-runs: | install
+	$(FULL_PYTEST) tests/test_driver_runs.py
+
 signoff:
 	@status=0; signoff run signoff/bhips.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 
-test: install gds stage-mos
+test: install gds
 	$(MAKE) extract
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-layout

@@ -1,6 +1,7 @@
 # Shared test fixtures
 import json
 import math
+import os
 from pathlib import Path
 
 import pytest
@@ -68,6 +69,40 @@ def stage_record():
     if not path.is_file():
         pytest.fail(f"{path.relative_to(ROOT)} is missing; run make stage")
     return json.loads(path.read_text())
+
+
+# long comparisons
+# A test marked full runs only under --full, as the make targets that record the full figures run it
+# (make sizing-check, make driver-runs, make stage-mos-check). Without it a test that shortens its
+# runs takes the short case.
+def pytest_addoption(parser):
+    parser.addoption("--full", action="store_true", default=False, help="also run the long comparisons marked full")
+
+
+def pytest_collection_modifyitems(config, items):
+    if config.getoption("--full"):
+        return
+    left = [item for item in items if item.get_closest_marker("full")]
+    if left:
+        config.hook.pytest_deselected(items=left)
+        items[:] = [item for item in items if not item.get_closest_marker("full")]
+
+
+@pytest.fixture(scope="session")
+def full(request):
+    return request.config.getoption("--full")
+
+
+# record of the MIM over MOS point
+# pytest reads the committed copy that make stage-mos-case writes; the make targets of the full
+# comparisons set BHIPS_STAGE_MOS_RECORD to build/stage_mos.json.
+STAGE_MOS_VARIABLE = "BHIPS_STAGE_MOS_RECORD"
+STAGE_MOS_CASE = "tests/cases/stage_mos.json"
+
+
+def stage_mos_path():
+    path = Path(os.environ.get(STAGE_MOS_VARIABLE, STAGE_MOS_CASE))
+    return path if path.is_absolute() else ROOT / path
 
 
 @pytest.fixture(scope="session")

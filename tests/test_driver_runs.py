@@ -16,6 +16,9 @@ OUTPUTS = (1.2, 2.4)
 SWEEP_SCALES = (0.5, 1.0, 2.0)
 JOBS = 2
 
+# pytest alone runs tt at 1.2 V; make driver-runs (--full) runs every corner, the sweep and the extracted cells
+SHORT_CASES = {("tt", 1.2)}
+
 # the loss model's driver energy against the bench's, at tt
 ENERGY_TOLERANCE = 0.10
 
@@ -85,13 +88,14 @@ def outcome_or_fail(outcomes):
 
 
 @pytest.fixture(scope="module")
-def corner_runs():
-    """Every corner and output on the schematic cells, side by side."""
+def corner_runs(full):
+    """Every corner and output on the schematic cells, side by side, or tt at 1.2 V alone."""
     require_kit()
     loaded, record = spec(), stage()
     driver = driver_bench.default_driver(ROOT / "build", "schematic")
     decoupling = loaded["board"]["decoupling_nf"] * 1e-9
-    cases = [driver_bench.operating_case(record, STAGE, corner, vout) for corner in loaded.corners for vout in OUTPUTS]
+    cases = [driver_bench.operating_case(record, STAGE, corner, vout) for corner in loaded.corners for vout in OUTPUTS
+             if full or (corner.name, vout) in SHORT_CASES]
     print(f"driver runs: {len(cases)} cases with {driver[0]}, {JOBS} at a time")
     tasks = [lambda case=case: driver_bench.bench(case, loaded, STAGE, ROOT / "build", driver, "schematic", decoupling, "schematic") for case in cases]
     results = outcome_or_fail(driver_bench.run_cases(JOBS, tasks))
@@ -101,16 +105,21 @@ def corner_runs():
     return {(result["corner"], result["vout"]): result for result in results}
 
 
-def test_every_figure_is_reported(corner_runs):
-    assert len(corner_runs) == 6
+def test_every_figure_is_reported(corner_runs, full):
+    assert len(corner_runs) == (6 if full else len(SHORT_CASES))
     for result in corner_runs.values():
         driver_bench.finite(result)
         assert set(result["edges"]) == set(driver_bench.EDGES)
         assert set(result["switches"]) == set(driver_bench.VDS)
 
 
+def marks(miss, short):
+    found = [miss] if miss else []
+    return found if short else found + [pytest.mark.full]
+
+
 CORNER_CASES = [
-    pytest.param(corner, vout, id=f"{corner}-{vout}", marks=MISSES.get((corner, vout), ()))
+    pytest.param(corner, vout, id=f"{corner}-{vout}", marks=marks(MISSES.get((corner, vout)), (corner, vout) in SHORT_CASES))
     for corner in ("tt", "ss", "ff") for vout in OUTPUTS
 ]
 
@@ -181,6 +190,7 @@ def sweep_runs():
     return runs
 
 
+@pytest.mark.full
 def test_sweep_moves_the_threshold(sweep_runs):
     """A larger sense device turns its switch on at a larger V_DS at tt, at the A edges, where the sense device decides."""
     at = {run["detector_scale"]: run for run in sweep_runs if run["corner"] == "tt"}
@@ -198,6 +208,7 @@ def test_sweep_moves_the_threshold(sweep_runs):
 WINDOW_CASES = [pytest.param(corner, id=corner, marks=SWEEP_MISSES.get(corner, ())) for corner in ("tt", "ss", "ff")]
 
 
+@pytest.mark.full
 @pytest.mark.parametrize("corner", WINDOW_CASES)
 def test_sweep_window(sweep_runs, corner):
     """Some scale of the sweep turns every switch on with no shoot-through and V_DS under the limit."""
@@ -207,6 +218,7 @@ def test_sweep_window(sweep_runs, corner):
     assert passing
 
 
+@pytest.mark.full
 @pytest.mark.parametrize("corner, vout", [pytest.param("tt", 1.2, marks=EXTRACTED_MISS)])
 def test_extracted_cells(corner_runs, corner, vout):
     """tt at 1.2 V on the switch cells and C_F as signoff extracted them.

@@ -142,19 +142,31 @@ def test_no_point_meets_the_other_rows():
 
 
 # optimiser on the feasible case and on pa_driver.toml
+# pytest alone sweeps one frequency of each case, the frequency of its full sweep's choice; make
+# sizing-check (--full) sweeps every frequency of the specification.
+SHORT_MHZ = {FEASIBLE: 350.0, PA_DRIVER: 400.0}
 
-@pytest.fixture(scope="module")
-def feasible(devices):
-    loaded = spec.load(FEASIBLE, ROOT)
-    point, missed, points = sizing.optimise(loaded, devices)
+
+def frequencies(loaded, full, path):
+    return loaded.frequencies_hz() if full else [SHORT_MHZ[path] * 1e6]
+
+
+def optimised(path, devices, full):
+    loaded = spec.load(path, ROOT)
+    swept = frequencies(loaded, full, path)
+    print(f"{path.name}: optimiser over {len(swept)} frequencies from {swept[0] / 1e6:g} to {swept[-1] / 1e6:g} MHz")
+    point, missed, points = sizing.optimise(loaded, devices, frequencies=swept)
     return loaded, point, missed, points
 
 
 @pytest.fixture(scope="module")
-def pa_driver(devices):
-    loaded = spec.load(PA_DRIVER, ROOT)
-    point, missed, points = sizing.optimise(loaded, devices)
-    return loaded, point, missed, points
+def feasible(devices, full):
+    return optimised(FEASIBLE, devices, full)
+
+
+@pytest.fixture(scope="module")
+def pa_driver(devices, full):
+    return optimised(PA_DRIVER, devices, full)
 
 
 def with_margin(tmp_path, source, row, margin):
@@ -271,9 +283,9 @@ def brute_force(loaded, devices, centre, frequencies, scales=SCALES):
     return points
 
 
-def test_feasible_optimum_against_brute_force(feasible, devices):
+def test_feasible_optimum_against_brute_force(feasible, devices, full):
     loaded, point, _, _ = feasible
-    points = brute_force(loaded, devices, point.design.widths_um, loaded.frequencies_hz())
+    points = brute_force(loaded, devices, point.design.widths_um, frequencies(loaded, full, FEASIBLE))
     best, missed = sizing.choose(loaded, points)
     print(f"feasible: optimiser {point.area_um2:.0f} um2 at {point.design.frequency_hz / 1e6:.0f} MHz, {point.design.units} units, "
           f"efficiency {point.worst_efficiency() * 100:.2f} %; brute force over {len(points)} points {best.area_um2:.0f} um2 at "
@@ -289,9 +301,9 @@ def test_pa_driver_misses_efficiency_and_names_it(pa_driver):
     assert all(point.met[name] for name in point.met if name != "efficiency")
 
 
-def test_pa_driver_optimum_against_brute_force(pa_driver, devices):
+def test_pa_driver_optimum_against_brute_force(pa_driver, devices, full):
     loaded, point, _, _ = pa_driver
-    points = brute_force(loaded, devices, point.design.widths_um, loaded.frequencies_hz())
+    points = brute_force(loaded, devices, point.design.widths_um, frequencies(loaded, full, PA_DRIVER))
     best, missed = sizing.choose(loaded, points)
     print(f"pa_driver: optimiser worst efficiency {point.worst_efficiency() * 100:.2f} % at {point.design.frequency_hz / 1e6:.0f} MHz; "
           f"brute force over {len(points)} points {best.worst_efficiency() * 100:.2f} % at {best.design.frequency_hz / 1e6:.0f} MHz, missed {missed}")

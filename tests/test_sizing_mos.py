@@ -7,6 +7,7 @@ import pytest
 
 from bhips import area, decoupling, sizing, spec, stage_model
 from bhips.stage_model import Design, Stage, hard_excursion, operate
+from conftest import stage_mos_path
 
 ROOT = Path(__file__).resolve().parents[1]
 PA_DRIVER_MOS = ROOT / "tests" / "cases" / "pa_driver_mos.toml"
@@ -253,9 +254,10 @@ def test_mos_widens_the_capacitor_row():
 
 @pytest.fixture(scope="module")
 def mos_record():
-    path = ROOT / "build" / "stage_mos.json"
+    path = stage_mos_path()
     if not path.is_file():
-        pytest.fail(f"{path.relative_to(ROOT)} is missing; run make stage-mos")
+        pytest.fail(f"{path} is missing; run make stage-mos-case, or make stage-mos for build/stage_mos.json")
+    print(f"record {path}")
     return json.loads(path.read_text())
 
 
@@ -277,12 +279,15 @@ def test_pa_driver_mos_point_keeps_the_mim_limits(mos_record):
     assert point["activ_fraction"] <= 0.55
 
 
-def test_pa_driver_mos_optimum_against_brute_force(mos_record, devices):
+def test_pa_driver_mos_optimum_against_brute_force(mos_record, devices, full):
     from test_sizing import brute_force
     loaded = mos_spec()
     point = sizing.evaluate(loaded, devices, record_design(mos_record))
     missed = [entry["name"] for entry in mos_record["missed"]]
-    points = brute_force(loaded, devices, point.design.widths_um, loaded.frequencies_hz())
+
+    # pytest alone sweeps the record's frequency, make sizing-check (--full) every frequency
+    swept = loaded.frequencies_hz() if full else [point.design.frequency_hz]
+    points = brute_force(loaded, devices, point.design.widths_um, swept)
     best, best_missed = sizing.choose(loaded, points)
     print(f"pa_driver_mos: optimiser {point.worst_efficiency() * 100:.2f} % at {point.design.frequency_hz / 1e6:.0f} MHz, {point.area_um2:,.0f} um2, "
           f"missed {missed}; brute force over {len(points)} points {best.worst_efficiency() * 100:.2f} % at {best.design.frequency_hz / 1e6:.0f} MHz, "

@@ -1,7 +1,6 @@
 # Stage model at the MIM over MOS point against ngspice
 import json
 import math
-import os
 import time
 from pathlib import Path
 
@@ -11,16 +10,15 @@ import pytest
 from bhips import measure, stage_model
 from bhips import spec as specification
 from bhips.devices import DeviceData
+from conftest import stage_mos_path
 from decks import probe_values, render, require_kit, switch_entries
 
 ROOT = Path(__file__).resolve().parents[1]
 
 # record
-# BHIPS_STAGE_MOS_RECORD names another stage record to check, relative to the repository or absolute.
-RECORD_VARIABLE = "BHIPS_STAGE_MOS_RECORD"
-RECORD_DEFAULT = "build/stage_mos.json"
-RECORD_COMMAND = (".venv/bin/python -m bhips.cli size stage --spec tests/cases/pa_driver_mos.toml "
-                  "--devices data/sg13g2_devices.json --out build/stage_mos.json")
+# The committed copy of make stage-mos (tests/cases/stage_mos.json, written by make stage-mos-case);
+# BHIPS_STAGE_MOS_RECORD names another, relative to the repository or absolute.
+RECORD_COMMAND = "make stage-mos-case"
 
 CORNER = "tt"
 VOUT_V = 1.2
@@ -79,14 +77,9 @@ def toolchain():
     require_kit()
 
 
-def record_path():
-    path = Path(os.environ.get(RECORD_VARIABLE, RECORD_DEFAULT))
-    return path if path.is_absolute() else ROOT / path
-
-
 @pytest.fixture(scope="module")
 def record():
-    path = record_path()
+    path = stage_mos_path()
     if not path.is_file():
         pytest.fail(f"{path} is missing; run {RECORD_COMMAND}")
     loaded = json.loads(path.read_text())
@@ -630,21 +623,26 @@ def print_run(label, run, operation, model_edge, model_swing):
 
 
 @pytest.fixture(scope="module")
-def comparison(mos_spec, mos_devices, design, record, stored, model, bench):
-    junction, bare = bench(True), bench(False)
-    without = model_without_junction(mos_spec, mos_devices, design)
+def comparison(mos_spec, mos_devices, design, record, stored, model, bench, full):
+    """The model against the run with the junction, and against the run without it under --full."""
+    junction = bench(True)
     terms, wiring_excess = compared_terms(junction, model, mos_spec, record)
     run_loss = sum(terms.values())
     run_efficiency = junction["output"] / (junction["output"] + run_loss)
     result = {
         "model_efficiency": model.efficiency, "run_efficiency": run_efficiency, "model_ripple": model.ripple_v, "run_ripple": junction["ripple"],
-        "model_junction": model.losses_w["junction"], "run_junction": junction["loss"] - bare["loss"],
     }
+    runs = [("with the junction", junction, model)]
+    if full:
+        bare = bench(False)
+        without = model_without_junction(mos_spec, mos_devices, design)
+        result.update({"model_junction": model.losses_w["junction"], "run_junction": junction["loss"] - bare["loss"]})
+        runs.append(("without the junction", bare, without))
 
     print(f"\nmodel against run at {CORNER}, {VOUT_V} V: {record['point']['frequency_mhz']:g} MHz, L {record['point']['inductance_nh']:.3f} nH, "
           f"C_F {stored['cf_pf']:.1f} pF, junction {stored['junction_pf']:.3f} pF, dead time {mos_spec['drive']['transition_ps']:g} ps, "
           f"load {mos_spec.load_a * 1e3:g} mA from {OUTPUT_CAPACITANCE_F * 1e9:g} nF")
-    for label, run, operation in (("with the junction", junction, model), ("without the junction", bare, without)):
+    for label, run, operation in runs:
         edges, swings = model_edges(operation, mos_spec, mos_devices, design)
         print_run(label, run, operation, edges, swings)
         counted = sum(operation.losses_w[term] for term in EDGE_TERMS)
@@ -666,12 +664,13 @@ def comparison(mos_spec, mos_devices, design, record, stored, model, bench):
           f"model's bond wires, divider, armed keeper and the drivers' fixed energy and bias")
     print(f"the flying draw, {junction['draw'] * 1e3:.3f} mW, stands for the flying drivers, whose energy is counted from the gate sources; "
           f"the model's flying gate and overhead terms are {model.losses_w['flying'] * (1 + mos_spec['drive']['flying_overhead_fraction']) * 1e3:.3f} mW")
-    print(f"\njunction term: model {result['model_junction'] * 1e3:.3f} mW, half C V^2 of the plate's unswung part at each A edge; "
-          f"run {result['run_junction'] * 1e3:.3f} mW, its loss from the sources with the junction less without; the model's whole loss with less "
-          f"without {(model.loss_w - without.loss_w) * 1e3:.3f} mW")
     print(f"C_F ripple: model {model.ripple_v * 1e3:.1f} mV, run {junction['ripple'] * 1e3:.1f} mV peak to peak of V(CFT) - V(CFB) in the last period "
-          f"with its drift of {junction['drift_v'] * 1e3:+.4f} mV taken out ({junction['ripple_raw'] * 1e3:.1f} mV as it is); without the junction "
-          f"model {without.ripple_v * 1e3:.1f} mV, run {bare['ripple'] * 1e3:.1f} mV")
+          f"with its drift of {junction['drift_v'] * 1e3:+.4f} mV taken out ({junction['ripple_raw'] * 1e3:.1f} mV as it is)")
+    if full:
+        print(f"\njunction term: model {result['model_junction'] * 1e3:.3f} mW, half C V^2 of the plate's unswung part at each A edge; "
+              f"run {result['run_junction'] * 1e3:.3f} mW, its loss from the sources with the junction less without; the model's whole loss with less "
+              f"without {(model.loss_w - without.loss_w) * 1e3:.3f} mW")
+        print(f"C_F ripple without the junction: model {without.ripple_v * 1e3:.1f} mV, run {bare['ripple'] * 1e3:.1f} mV")
     return result
 
 
@@ -688,7 +687,11 @@ def compare(figure, model_value, run_value, tolerance, unit, scale):
 
 
 # settling and energy balance
-@pytest.mark.parametrize("junction", [True, False], ids=["junction", "bare"])
+# pytest alone runs the stage with the junction; make stage-mos-check (--full) runs it without as well.
+RUNS = [pytest.param(True, id="junction"), pytest.param(False, id="bare", marks=pytest.mark.full)]
+
+
+@pytest.mark.parametrize("junction", RUNS)
 def test_settled(junction, bench, mos_spec):
     run = bench(junction)
     print(f"  last period against the one before: V_CF {run['drift_v'] * 1e3:+.4f} mV, inductor current {run['drift_a'] * 1e3:+.4f} mA, "
@@ -697,7 +700,7 @@ def test_settled(junction, bench, mos_spec):
     assert abs(run["current"] - mos_spec.load_a) < 0.01 * mos_spec.load_a
 
 
-@pytest.mark.parametrize("junction", [True, False], ids=["junction", "bare"])
+@pytest.mark.parametrize("junction", RUNS)
 def test_energy_balance(junction, bench):
     run = bench(junction)
     print(f"  sources less output, flying draw and stored energy {run['loss'] * 1e3:.4f} mW, heat in the switches and wiring {run['heat'] * 1e3:.4f} mW")
@@ -715,6 +718,7 @@ def test_ripple(figure, comparison):
     compare("C_F ripple", comparison["model_ripple"], comparison["run_ripple"], RIPPLE_TOLERANCE * comparison["model_ripple"], "mV", 1e3)
 
 
+@pytest.mark.full
 @pytest.mark.parametrize("figure", [pytest.param("junction", marks=MISSES.get("junction", ()))])
 def test_junction_term(figure, comparison):
     compare("junction term", comparison["model_junction"], comparison["run_junction"], JUNCTION_TOLERANCE * comparison["model_junction"], "mW", 1e3)
