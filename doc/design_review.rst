@@ -24,7 +24,7 @@ Findings of the design review
      - serious
      - During a dead time the inductor drives SW or CFB a body-diode drop past its rail, which takes a switch over 2.2 V at ff.
      - Zero-voltage switching, turn-on from each switch's own V_DS, a V_DS budget per edge in the sizing, and N2 in an isolated p-well tied to CFB.
-     - bhips_nsw_iso is drawn in the kit's isolbox and passes ``signoff run`` lvs with its body B as a net of its own. The sizing holds the V_DS budget per edge at every corner and records each edge's current and node swing time in ``build/stage.json``. bhips_driver turns each switch on through a V_DS sense device stacked with its turn-on device and passes ``signoff run`` drc, lvs and pex. The driver bench (``tests/test_driver_runs.py``, ``doc/driver.rst``) measures the peak V_DS of each switch at every corner with a step of at most 5 ps. It misses 2.2 V or a turn-on at every corner: at tt P2 is not turned on at 1.2 V and P1 reaches 3.659 V at 2.4 V, and the flying logic at V_CF is too slow for the B edges at 450 MHz. Those runs are listed misses, and the power bench waits on ``bhips:spec:vds_peak``.
+     - bhips_nsw_iso is drawn in the kit's isolbox and passes ``signoff run`` lvs with its body B as a net of its own. The sizing holds the V_DS budget per edge at every corner and records each edge's current and node swing time in ``build/stage.json``. bhips_driver turns each switch on through a V_DS sense device stacked with its turn-on device and passes ``signoff run`` drc, lvs and pex. The driver bench (``make driver-runs``, ``doc/driver.rst``) measures the peak V_DS of each switch at every corner with a step of at most 5 ps. It misses 2.2 V or a turn-on at every corner: at tt P2 is not turned on at 1.2 V and P1 reaches 3.659 V at 2.4 V, and the flying logic at V_CF is too slow for the B edges at 450 MHz. Those runs are listed misses, and the power bench waits on ``bhips:spec:vds_peak``.
    * - 3
      - serious
      - The inner drivers take about 20 pC a period from C_F, and open loop V_CF drifts away from VDD/2.
@@ -44,7 +44,7 @@ Findings of the design review
      - serious
      - With no feasible point the optimiser wrote nothing, so every later step failed unmeasured.
      - The optimiser writes the best point that meets every other row, names the missed rows and exits 0.
-     - ``tests/test_sizing.py``: on ``pa_driver.toml`` the optimiser writes ``build/stage.json`` with the efficiency row named as missed and exits 0, and it fails when no point meets the other rows. Its choice is held against a brute-force sweep on a feasible case and on ``pa_driver.toml``. ``tests/test_spec.py`` makes every bad specification fail with one line and write nothing.
+     - ``tests/test_sizing.py``: on ``pa_driver.toml`` the optimiser writes ``build/stage.json`` with the efficiency row named as missed and exits 0, and it fails when no point meets the other rows. Its choice is held against a brute-force sweep of every frequency on a feasible case and on ``pa_driver.toml`` by ``make sizing-check``, and at one frequency of each by ``make test``. ``tests/test_spec.py`` makes every bad specification fail with one line and write nothing.
    * - 7
      - major
      - The loss model left out dead-time conduction, N2's body effect, the pad's capacitance on SW and wire resistance.
@@ -83,7 +83,7 @@ Cases of the second review
    * - 3
      - An edge that the inductor does not drive (start-up with no current, or V_OUT near VDD/2 with positive current) never trips the V_DS detector, or lets a body diode conduct through a dead time that no V_DS row covers.
      - The driver has a maximum dead time that forces turn-on, the V_DS budget includes edges with positive current, and power.vds_peak_v is measured from EN rising to the end of the run.
-     - bhips_driver has a bypass beside each V_DS sense device, which turns the switch on once its command has reached the last stage and its partner's gate has been seen off, after two inverters in the rail domain. On the driver bench at ss and 1.2 V, where the rising edges reverse only 5 to 6 mA, the bypass comes too late and P1 and P2 are not turned on in their windows (a listed miss in ``tests/test_driver_runs.py``). power.vds_peak_v waits on ``bhips:spec:vds_peak``.
+     - bhips_driver has a bypass beside each V_DS sense device, which turns the switch on once its command has reached the last stage and its partner's gate has been seen off, after two inverters in the rail domain. On the driver bench at ss and 1.2 V, where the rising edges reverse only 5 to 6 mA, the bypass comes too late and P1 and P2 are not turned on in their windows (a listed miss in ``tests/test_driver_runs.py``, run by ``make driver-runs``). power.vds_peak_v waits on ``bhips:spec:vds_peak``.
    * - 4
      - A balance trim that moves the falling edges can drive V_CF the wrong way, because the longer PWM_A pulse raises the current in the following PWM_B pulse.
      - The falling edges stay 180 degrees apart and the rising edges move, so a wider PWM_A charges C_F. The sign is checked at both outputs and every corner, and the datasheet states it.
@@ -107,7 +107,7 @@ These findings concern the C_F of MIM over MOS at a low switching frequency. The
      - serious
      - The MOS capacitor's well junction moves by VDD/2 at each outer edge. With hard rising plate edges it costs half C V squared every period, and no f_sw lowers it.
      - The loss model counts the junction on every hard or partly swung edge, and the ripple model its step on CFT. The sizing chooses L between all-soft and hard rising edges by the loss model.
-     - ``bhips char`` measures the well's junction per um2 and per um of edge at every corner (the kit's deep n-well model, the only well junction it has). ``tests/test_sizing_mos.py`` holds the junction capacitance, its loss at a hard edge and its V_CF step to hand calculations, and the choice of edges in both orders. The sized point of ``tests/cases/pa_driver_mos.toml`` has 11.50 pF of junction on 1149 pF at tt (1.0 %), and every edge soft. ``tests/test_stage_model_mos.py`` runs that point in ngspice with and without the junction: the model's junction term is 0.685 mW against the run's 0.611 mW, within its 20 %, and at an 80 MHz point of an earlier sizing it read 0.633 against 0.299 mW (``doc/sizing.rst``). The junction fraction of the drawn C_F and the power bench at both ends of L are not built yet.
+     - ``bhips char`` measures the well's junction per um2 and per um of edge at every corner (the kit's deep n-well model, the only well junction it has). ``tests/test_sizing_mos.py`` holds the junction capacitance, its loss at a hard edge and its V_CF step to hand calculations, and the choice of edges in both orders. The sized point of ``tests/cases/pa_driver_mos.toml`` has 11.50 pF of junction on 1149 pF at tt (1.0 %), and every edge soft. ``make stage-mos-check`` runs that point in ngspice with and without the junction (``tests/test_stage_model_mos.py``). The model's junction term is 0.685 mW against the run's 0.611 mW, within its 20 %, and at an 80 MHz point of an earlier sizing it read 0.633 against 0.299 mW (``doc/sizing.rst``). The junction fraction of the drawn C_F and the power bench at both ends of L are not built yet.
    * - 15
      - serious
      - SW holds a hard edge for only about 70 ps, the plates for about 0.7 ns. Past it the off switch conducts in reverse and P2 or N2 blocks up to 3.5 V.

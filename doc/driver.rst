@@ -97,12 +97,12 @@ For every edge the bench prints the turn-on delay from the PWM edge, the dead ti
    * - ``bhips bench driver --sweep``
      - the detector scale at every corner at 1.2 V
 
-``tests/test_driver_runs.py`` runs every corner and output on the schematic cells, a sweep of the detector scale over 0.5, 1 and 2 at 1.2 V, and tt at 1.2 V on the switch cells and C_F as signoff extracted them, and writes ``build/bench/driver_schematic.json``, ``driver_sweep.json`` and ``driver_extracted_cells.json``. The extracted-cells run keeps the driver's schematic and the schematic run's latency, because the driver's own extraction holds about 14,000 parasitic elements and one run of it takes over ten minutes.
+``make driver-runs`` runs ``tests/test_driver_runs.py`` in full: every corner and output on the schematic cells, a sweep of the detector scale over 0.5, 1 and 2 at 1.2 V, and tt at 1.2 V on the switch cells and C_F as signoff extracted them. It writes ``build/bench/driver_schematic.json``, ``driver_sweep.json`` and ``driver_extracted_cells.json``, and it needs ``make gds extract`` first. It took 21 minutes on two cores, 9 of them for the extracted-cells run. ``make test`` runs the same file with tt at 1.2 V on the schematic cells alone, one latency run and one bench run (107 s for the file), and leaves the other corners, the sweep and the extracted cells to ``make driver-runs``. The extracted-cells run keeps the driver's schematic and the schematic run's latency, because the driver's own extraction holds about 14,000 parasitic elements and one run of it takes over ten minutes.
 
 Results
 -------
 
-The figures below come from ``tests/test_driver_runs.py`` at the chosen point of ``build/stage.json`` on the schematic cells. Excursion is the largest over the edges at which the node reached its rail.
+The figures below come from ``make driver-runs`` at the chosen point of ``build/stage.json`` on the schematic cells. Excursion is the largest over the edges at which the node reached its rail.
 
 .. list-table:: Worst figures per run
    :header-rows: 1
@@ -145,7 +145,7 @@ The figures below come from ``tests/test_driver_runs.py`` at the chosen point of
 
 Every corner misses the 2.2 V V_DS limit or a turn-on. The A pair works at tt and ff at 1.2 V (P1 turns on 127 mV and N1 252 mV past their rails at tt), and the misses come from the flying domain and from the short pulses. The flying logic runs at V_CF, where an hv inverter takes about 250 ps against about 100 ps at 3.3 V, so a PWM_B edge takes 1.9 to 4.0 ns to reach the flying gates, more than the 2.22 ns period. P2's turn-on through its stack is slower than the B rising window, and at D near 0.8 the short pulses (312 to 470 ps) do not get through. At ss and 1.2 V the rising edges reverse only 5 to 6 mA, which swings no node, and the bypass comes too late.
 
-On the switch cells and C_F as signoff extracted them, at tt and 1.2 V, the peak is 2.003 V on P1, the largest excursion 251 mV (CFB past VSS at A falling) and the largest shoot-through 0.18 pC, and P2 is not turned on at the B rising edge, so that run misses too.
+On the switch cells and C_F as signoff extracted them, at tt and 1.2 V, the peak is 1.987 V on P1, the largest excursion 236 mV (CFB past VSS at A falling) and the largest shoot-through 0.21 pC (B falling), and P2 is not turned on at the B rising edge, so that run misses too.
 
 The detector sweep at tt shows the window on the A pair: at scale 0.5 N1 turns on 141 mV and P1 228 mV past their rails, at scale 2 they turn on 119 and 88 mV before them and the A pair passes 1.37 pC of shoot-through at A falling. No scale passes at any corner, because P2 is not turned on at the B rising edge at any scale.
 
@@ -177,6 +177,6 @@ Checks
    * - Latency of synthetic gates, PWM edges sent early, the held inductor current
      - ``tests/test_driver_bench.py``
    * - Every corner and output, the detector sweep, tt on the extracted netlists
-     - ``tests/test_driver_runs.py``, listed misses where the run fails
+     - ``make driver-runs`` (``tests/test_driver_runs.py``), listed misses where the run fails; ``make test`` runs tt at 1.2 V
    * - drc, lvs and pex
      - ``signoff run signoff/bhips.toml``

@@ -344,7 +344,11 @@ The point lies on three limits at once: the area target (1.1 mm2), V_DS at ff an
 Second simulation at the MIM over MOS point
 -------------------------------------------
 
-``tests/test_stage_model_mos.py`` runs the point of ``build/stage_mos.json`` in ngspice at tt and 1.2 V (deck ``tests/cases/stage_mos.sp``, two runs of about 16 s and 33 s for the file). The four switches are the kit's devices at the chosen widths with their wiring budget in series, C_F is an ideal capacitor of the record's 1149 pF with its 11.50 pF junction from CFT to ground, the MIM bottom plate and the P2 and N2 wells on their plates, and the SW pad on SW. The gates are ideal sources at the record's duties with 250 ps of dead time, moved earlier by each switch's gate delay, and a current source takes the flying drivers' charge out of C_F at each B edge. The inductor of 22.70 nH feeds a 20 nF output capacitor with a 30 mA load. The run settles for 640 ns and is measured over two periods, and it is run once with the junction and once without. The run's efficiency takes the ideal gate sources' energy times 1.3, and the model's bond-wire, divider and keeper terms, which the run does not simulate.
+``make stage-mos-check`` runs the point of ``build/stage_mos.json`` in ngspice at tt and 1.2 V with ``tests/test_stage_model_mos.py`` (deck ``tests/cases/stage_mos.sp``, two runs of about 20 s each on one core, 41 s for the file). The four switches are the kit's devices at the chosen widths with their wiring budget in series, C_F is an ideal capacitor of the record's 1149 pF with its 11.50 pF junction from CFT to ground, the MIM bottom plate and the P2 and N2 wells on their plates, and the SW pad on SW. The gates are ideal sources at the record's duties with 250 ps of dead time, moved earlier by each switch's gate delay, and a current source takes the flying drivers' charge out of C_F at each B edge. The inductor of 22.70 nH feeds a 20 nF output capacitor with a 30 mA load. The run settles for 640 ns and is measured over two periods, and it is run once with the junction and once without. The run's efficiency takes the ideal gate sources' energy times 1.3, and the model's bond-wire, divider and keeper terms, which the run does not simulate.
+
+``make test`` runs the same test on ``tests/cases/stage_mos.json``, a committed copy of ``build/stage_mos.json`` that ``make stage-mos-case`` writes, and with the junction only. It compares the efficiency and the ripple, and it fails if the model no longer gives the copy's duties, so a change to the sizing needs a new copy. The junction term needs the run without the junction and is compared by ``make stage-mos-check`` alone.
+
+The figures below come from ``make stage-mos-check``.
 
 .. list-table:: Model against the run, tt 1.2 V
    :header-rows: 1
@@ -412,13 +416,13 @@ Checks
      - ``tests/test_sizing.py``
      - within 0.1 % of scipy's numeric minimum
    * - Optimiser
-     - ``tests/test_sizing.py``
-     - a brute-force sweep of every frequency and every C_F step of the sweep, with the four widths together at 0.7, 1 and 1.4 times the chosen ones and L by the edge policy, finds no better point, on the feasible case, on ``pa_driver.toml`` and on the point of ``pa_driver_mos.toml`` (``tests/test_sizing.py``, ``tests/test_sizing_mos.py``); a case just past the ripple, V_DS, area, MIM budget and Activ budget each changes the choice
+     - ``make sizing-check``, ``tests/test_sizing.py``
+     - a brute-force sweep of every frequency and every C_F step of the sweep, with the four widths together at 0.7, 1 and 1.4 times the chosen ones and L by the edge policy, finds no better point, on the feasible case, on ``pa_driver.toml`` and on the point of ``pa_driver_mos.toml`` (``make sizing-check``, which runs ``tests/test_sizing.py`` and ``tests/test_sizing_mos.py`` over every frequency). A case just past the ripple, V_DS, area, MIM budget and Activ budget each changes the choice. ``make test`` runs the optimiser and the brute-force sweep at one frequency of each case (350 MHz for the feasible case, 400 MHz for ``pa_driver.toml``, the record's 60 MHz for ``pa_driver_mos.toml``)
    * - MIM over MOS
      - ``tests/test_sizing_mos.py``
      - the junction capacitance, its loss at a hard edge and its V_CF step by hand, the junction on CFT only, the hard edge's excursion on both sides of the clamp, the hard L by the letter's formula, the choice of edges in both orders, the keeper taking over just past the trim's limit and staying armed just inside it, the pre-charge resistor, the hard plate edge's charge in the decoupling, the floorplan's box, and a fixed ``--point`` file against the optimiser's own evaluation, with garbled point files refused
    * - Second simulation at the MIM over MOS point
-     - ``tests/test_stage_model_mos.py``
+     - ``make stage-mos-check``, ``tests/test_stage_model_mos.py``
      - above; efficiency within 1.5 points, ripple within 10 % and the junction term within 20 % at the 60 MHz point
    * - Keeper armed
      - ``tests/test_precharge.py``

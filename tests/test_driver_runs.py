@@ -54,7 +54,7 @@ SWEEP_MISSES = {
 }
 EXTRACTED_MISS = listed_miss(
     "On the extracted switch cells at tt and 1.2 V P2 is not turned on at the B rising edge; "
-    "the peak |V_DS| is 2.003 V, on P1. " + FLYING_SLOW
+    "the peak |V_DS| is 1.987 V, on P1. " + FLYING_SLOW
 )
 # The bench holds the mean V_CF 70 mV under the model's mid value at tt and 1.2 V, and the
 # flying drivers' figure of the loss model was measured in the first pass at 300 MHz.

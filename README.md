@@ -244,13 +244,16 @@ You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspic
 |---|---|
 | `make` | Installs what is missing into `.venv`, sizes the stage into `build/stage.json`, writes the cell plans and schematics, and draws every cell into `build/gds` |
 | `make test` | Runs the unit tests, `make check-layout`, `make check-current` and the whole sign-off, and prints the open items of `signoff/pending` |
+| `make full-checks` | Runs the long comparisons that `make test` runs short: `make sizing-check`, `make stage-mos-check` and `make driver-runs` |
 
-The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
+The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make stage-mos-case` (the committed copy `tests/cases/stage_mos.json` of `build/stage_mos.json`, which the tests read), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
+
+The unit tests run each long comparison short, and the make targets of `make full-checks` run it in full with `pytest --full`. `make sizing-check` runs the optimiser over every frequency of the feasible case and of `tests/cases/pa_driver.toml` and holds all three sized points to the brute-force sweep, where the tests take one frequency of each (5 minutes 54 s of one core). `make stage-mos-check` runs `build/stage_mos.json` in ngspice with and without the junction, where the tests run the committed copy with it only (41 s of one core). `make driver-runs` runs the driver bench at every corner and output, the detector sweep and the extracted switch cells after `make gds extract`, where the tests run tt at 1.2 V only (21 minutes on two cores). [doc/sizing.rst](doc/sizing.rst) and [doc/driver.rst](doc/driver.rst) quote the figures of these runs.
 
 ## Known gaps
 
 - The sizing's model takes every edge as instant. A transient of the stage at the chosen widths shows the kit's gate resistance delaying the edges by tens of ps, so the B rising edge reverses 17 to 32 mA deeper than predicted and the model's duties deliver 18.8 of the 30 mA at 2.4 V. At ss and 1.2 V the chosen point reverses the current by only 5.1 and 5.9 mA at the rising edges, which swings no node in a dead time. The model also misses three of its loss comparisons (conduction at high current, the diode term and a hard edge) and the sign of the balance trim above D = 0.5. [doc/sizing.rst](doc/sizing.rst) lists every miss.
-- The gate driver misses the 2.2 V V_DS limit or a turn-on at every corner on the driver bench, and its listed misses in `tests/test_driver_runs.py` name each. The flying logic at V_CF is too slow for 450 MHz, P2 is not turned on in time at the B rising edge, and at D near 0.8 the short pulses of N2 do not get through. [doc/driver.rst](doc/driver.rst) gives the figures.
+- The gate driver misses the 2.2 V V_DS limit or a turn-on at every corner on the driver bench, and its listed misses in `tests/test_driver_runs.py` name each. `make driver-runs` runs them all, and CI runs only tt at 1.2 V. The flying logic at V_CF is too slow for 450 MHz, P2 is not turned on in time at the B rising edge, and at D near 0.8 the short pulses of N2 do not get through. [doc/driver.rst](doc/driver.rst) gives the figures.
 - On the driver's own extraction the bench's latency run ends in an error at tt: with no inductor current the extracted driver never turns P2 on while PWM_B is high, where the schematic turns it on through its bypass. The cause is not found, and the tests run the driver's schematic with the extracted switch cells. The keeper bench finds that the extracted driver passes none of the 0.81 ns PWM pulses at 450 MHz at any corner, so its inner drivers draw under 0.4 mA there. In a probe a capacitance-only extraction of the driver switched at 100 MHz with about 4 ns from PWM_A to P1's gate, so the extracted driver is too slow for 450 MHz.
 - The driver bench holds the inductor current at each edge's value, and its 2 nF of decoupling and its keeper are bench elements. The stage's own decoupling is 1.08 nF (bhips_decap), sized for the window until the next edge of P1. If the stage stopped switching after an edge, the bond wires would ring the supply by up to 202 mV at ff and 2.4 V.
 - The decoupling bench (the vdd_move row) runs by hand with `make decoupling-bench`, not in `signoff run`, because one run of the extracted stage takes 13 minutes of one core. CI does not hold it.
@@ -260,7 +263,7 @@ The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` a
 - The keeper returns the inner gates' charge all the time, not only during soft start. Its hold while the drivers switch is shown only on the schematic cells at tt and ff, because the extracted driver passes no 450 MHz PWM pulse, and the keeper_hold row is a stretch row for that reason. From a cold start V_CF sags to 1.31 V at ff before the keeper catches up, and P1 then reaches 2.174 V.
 - The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
 - The sizing holds Activ to 55 % of the whole stage (AFil.g1) but not to 65 % in each 800 um window (AFil.g3). The drawn decoupling is 86 % Activ, and the MOS array is counted at 64 %.
-- The sizing's optimiser is not exhaustive. Its brute-force check (`tests/test_sizing.py`, `tests/test_sizing_mos.py`) sweeps every frequency and C_F step, but the four widths only together at three scales.
+- The sizing's optimiser is not exhaustive. Its brute-force check (`make sizing-check`, with `tests/test_sizing.py` and `tests/test_sizing_mos.py`) sweeps every frequency and C_F step, but the four widths only together at three scales. CI runs it at one frequency of each case.
 - The MOS junction figures come from the kit's deep n-well model (ddnwpsub), because the kit has no model of a plain n-well to substrate junction. The driver overhead and the armed keeper draw of `tests/cases/pa_driver_mos.toml` are targets of the next driver and keeper, not measured figures.
 - The wiring resistance of the stage's switch paths comes from a resistance extraction of the stage without its decoupling (`make wiring-stage`), because signoff extracts the stage with capacitance only. It takes about 5 minutes and is not part of `make test`, and neither is `make wiring` on the switch cells, so CI holds the 10 % rule on no drawn cell; `tests/test_wiring.py` runs the command on small networks only. N1 has the least margin, 9.17 % of its channel. The rule is held against `channel_ohm`, the channel resistance at the worst corner, as the sizing takes it. Against the tt channel, which is about 1.5 times lower, N1's path of 0.387 Ohm is 13.8 % of its 2.81 Ohm R_on in the measured table above, so at tt the wiring is over a tenth of the channel.
 - The junctions of bhips_nsw_iso, between its p-well (B) and the isolation well (ISO) and between ISO and the substrate, are in neither its schematic nor its extracted netlist, because Magic's extraction of the kit has no device for them. A simulation of N2 leaves out their capacitance and any forward conduction.
