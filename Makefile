@@ -11,7 +11,7 @@ BUILD ?= build
 CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf bhips_driver bhips_divider bhips_precharge bhips_decap bhips_stage
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install devices stage views gds extract measure check-layout check-current test signoff
+.PHONY: all install devices stage views gds extract measure check-layout check-current check-mim test signoff
 
 all: install gds
 
@@ -69,10 +69,8 @@ gds-stage: views
 
 # extracted netlists of every cell but the stage, as sign-off extracts them; no test reads the
 # stage's, and signoff run extracts it itself
-SIGNOFF_ONLY_IN_STAGE := bhips_cf bhips_decap
 extract:
-	signoff extract signoff/bhips.toml $(filter-out bhips_stage $(SIGNOFF_ONLY_IN_STAGE),$(CELLS))
-	signoff extract signoff/cells.toml $(SIGNOFF_ONLY_IN_STAGE)
+	signoff extract signoff/bhips.toml $(filter-out bhips_stage,$(CELLS))
 
 # on-resistance and capacitance at every corner
 measure:
@@ -91,6 +89,11 @@ WIRING_NETLISTS ?= $(foreach cell,$(SWITCH_CELLS),$(BUILD)/extracted/$(cell).spi
 .PHONY: wiring
 wiring: | install
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m bhips.wiring --stage $(SIZES) --netlist $(WIRING_NETLISTS)
+
+# MIM of the stage against the kit's limits, in place of signoff's MIM.gR, which counts the MIM
+# of every listed cell together (signoff/pending)
+check-mim:
+	$(PYTHON) -m bhips.checks.mim $(BUILD)/gds/bhips_stage.gds
 
 # wiring resistance of the stage's switch paths, from a resistance extraction of the stage without
 # its decoupling, whose own resistance extraction does not end (signoff/bhips.toml)
@@ -145,4 +148,5 @@ test: install gds
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-layout
 	$(MAKE) check-current
+	$(MAKE) check-mim
 	$(MAKE) signoff

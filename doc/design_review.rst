@@ -19,7 +19,7 @@ Findings of the design review
      - serious
      - A C_F of about 1.4 nF needs about 950,000 um2 of MIM, and the kit's DRC deck flags more than 174,800 um2 in one layout (MIM.gR).
      - All MIM goes to C_F and stays within 174,800 um2. bhips_cf holds 31 units of 75 x 75 um, which is 174,375 um2. Decoupling and the clamp's RC use hv MOS capacitors. The efficiency row is expected out of reach and its attempts are to be recorded.
-     - ``signoff run`` drc on the whole stage, bhips_stage, which holds the 31 units and no other MIM. ``signoff run`` drc counts the MIM of every listed cell together, so bhips_cf is checked inside the stage only, where MIM.gR and MIM.g pass. ``tests/test_cells.py`` refuses a unit of 75.005 um and a 32nd unit. ``tests/test_spec.py`` refuses a MIM budget over 174,800 um2, and ``tests/test_sizing.py`` shows that a budget one um2 under the chosen C_F changes the optimiser's choice. The efficiency attempts wait on ``bhips:spec:efficiency``.
+     - ``signoff run`` drc on bhips_cf and on the whole stage, bhips_stage, which holds the same 31 units and no other MIM. ``signoff run`` drc counts the MIM of every cell in its library together, so with both cells listed it reads 348,750 um2 on each and fails MIM.gR, which stands in ``signoff/pending`` as a 'tool:' row. In its place ``make check-mim`` holds the drawn stage to 174,800 um2 in all and 5,625 um2 a device (``tests/test_mim.py`` holds the check to cases just past both limits), and a ``signoff run --only drc`` with bhips_stage alone in the library passed MIM.gR. ``tests/test_cells.py`` refuses a unit of 75.005 um and a 32nd unit. ``tests/test_spec.py`` refuses a MIM budget over 174,800 um2, and ``tests/test_sizing.py`` shows that a budget one um2 under the chosen C_F changes the optimiser's choice. The efficiency attempts wait on ``bhips:spec:efficiency``.
    * - 2
      - serious
      - During a dead time the inductor drives SW or CFB a body-diode drop past its rail, which takes a switch over 2.2 V at ff.

@@ -100,7 +100,7 @@ Results
    * - MIM
      - 174,375 um2, 31 devices of 5,625 um2
      - 174,800 um2, 5,625 um2 a device
-     - ``signoff run``, drc (MIM.gR and MIM.g)
+     - ``make check-mim``
    * - wiring of P1, P2, N2, N1
      - 4.86, 3.97, 5.94, 9.17 % of the channel at the sizing's worst corner, 7.73, 5.55, 10.18, 13.77 % of it at tt
      - under 10 %
@@ -126,6 +126,9 @@ Checks
    * - drc, lvs and extraction
      - the kit's rules, every device of every cell with its size, the pins
      - ``signoff run``
+   * - MIM budget
+     - at most 174,800 um2 of MIM in the stage, 5,625 um2 a device
+     - ``make check-mim``
    * - current
      - every routed wire and cut array against its branch current, and the switch cells' straps, buses and gate feed
      - ``make check-current``
@@ -136,6 +139,6 @@ Checks
      - ``tests/faults/sw_short.patch`` shorts SW to CFT, and signoff lvs must fail
      - ``signoff run`` faults
 
-``signoff run`` drc counts the MIM of every listed cell together against MIM.gR, so bhips_cf and bhips_decap are not listed in ``signoff/bhips.toml`` and are checked inside the stage alone. ``signoff/cells.toml`` lists them so that ``make extract`` writes their netlists for the cell tests. A ``signoff run --only drc`` of the library without them passed all 8 cells, MIM.gR of the stage included.
+``signoff run`` drc counts the MIM of every listed cell together, so bhips_cf and bhips_stage each read twice their MIM against MIM.gR. That item stands in ``signoff/pending`` as a 'tool:' row, and ``make check-mim`` holds the limit in its place. bhips_cf stays listed because the pre-charge and keeper benches hold it. bhips_decap is not listed in ``signoff/bhips.toml``, because no fault or bench needs it on its own, and it is checked inside the stage alone. ``signoff/cells.toml`` lists it so that ``make extract`` writes its netlist for the cell tests.
 
 ``make wiring`` judges each path against 10 % of its channel resistance at the sizing's worst corner, the highest one, where the budget of ``build/stage.json`` is set, and prints its share of the channel at tt beside it. At tt, N2 (10.18 %) and N1 (13.77 %) are over 10 % of their channel (``make wiring-stage`` on the stage as drawn). That is a listed miss, and it stands until the stage is redrawn at its next point.

@@ -220,7 +220,7 @@ On the extracted cells the hold is void at every corner, because the extracted b
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | stage_area (bhips_stage.area_um2) | 955,340 um2, 1014.8 x 941.4 um | at most 1.2 mm2 | signoff run, lvs |
-| MIM of the stage | 174,375 um2 in 31 units of 5,625 um2 | at most 174,800 um2, and 5,625 um2 a device | signoff run, drc |
+| MIM of the stage | 174,375 um2 in 31 units of 5,625 um2 | at most 174,800 um2, and 5,625 um2 a device | make check-mim |
 | worst routed wire | 41.25 mA in 45.0 mA (CFT to the pre-charge, TopMetal1) | its capacity | make check-current |
 | worst routed cut array | 21.9 mA in 22.4 mA (VDD into the driver, TopVia1) | its capacity | make check-current |
 
@@ -246,7 +246,7 @@ You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspic
 | `make test` | Runs the unit tests, `make check-layout`, `make check-current` and the whole sign-off, and prints the open items of `signoff/pending` |
 | `make full-checks` | Runs the long comparisons that `make test` runs short: `make sizing-check`, `make stage-mos-check` and `make driver-runs` |
 
-The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make stage-mos-case` (the committed copy `tests/cases/stage_mos.json` of `build/stage_mos.json`, which the tests read), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
+The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make stage-mos-case` (the committed copy `tests/cases/stage_mos.json` of `build/stage_mos.json`, which the tests read), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
 
 The unit tests run each long comparison short, and the make targets of `make full-checks` run it in full with `pytest --full`. `make sizing-check` runs the optimiser over every frequency of the feasible case and of `tests/cases/pa_driver.toml` and holds all three sized points to the brute-force sweep, where the tests take one frequency of each (5 minutes 54 s of one core). `make stage-mos-check` runs `build/stage_mos.json` in ngspice with and without the junction, where the tests run the committed copy with it only (41 s of one core). `make driver-runs` runs the driver bench at every corner and output, the detector sweep and the extracted switch cells after `make gds extract`, where the tests run tt at 1.2 V only (21 minutes on two cores). [doc/sizing.rst](doc/sizing.rst) and [doc/driver.rst](doc/driver.rst) quote the figures of these runs.
 
@@ -286,6 +286,6 @@ The planted faults are patches in `tests/faults`, each applied by `signoff` to a
 
 Each fault's build redraws only the cells its patch touches (`make gds-switches` or `make gds-stage`) over the cells already drawn.
 
-The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, the pre-charge's and keeper's figures of the tables above, and the stage's supply move after an edge (vdd_move, at tt). signoff extracts bhips_decap and bhips_stage with capacitance only, because Magic's resistance extraction of the decoupling does not end in CI's time. signoff's drc counts the MIM of every listed cell together against MIM.gR, so bhips_cf and bhips_decap are signed off inside bhips_stage only, and `signoff/cells.toml` lists them for the extractions the tests read. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet.
+The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, the pre-charge's and keeper's figures of the tables above, and the stage's supply move after an edge (vdd_move, at tt). signoff extracts bhips_decap and bhips_stage with capacitance only, because Magic's resistance extraction of the decoupling does not end in CI's time. signoff's drc counts the MIM of every listed cell together against MIM.gR, so that item stands in `signoff/pending` as a 'tool:' row for bhips_cf and bhips_stage, and `make check-mim` holds the stage to the limit. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet.
 
 The answers to the design review are in `doc/design_review.rst`.
