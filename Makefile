@@ -70,7 +70,8 @@ gds-stage: views
 # extracted netlists of every cell but the stage, as sign-off extracts them; no test reads the
 # stage's, and signoff run extracts it itself
 extract:
-	signoff extract signoff/bhips.toml $(filter-out bhips_stage,$(CELLS))
+	signoff extract signoff/bhips.toml $(filter-out bhips_stage bhips_decap,$(CELLS))
+	signoff extract signoff/cells.toml bhips_decap
 
 # on-resistance and capacitance at every corner
 measure:
@@ -102,6 +103,11 @@ wiring-stage: | install
 	$(PYTHON) -m bhips.wiring_stage --build $(BUILD) --out $(BUILD)/wiring
 	cd $(BUILD)/wiring && signoff extract signoff/bhips.toml bhips_stage
 	$(MAKE) wiring WIRING_NETLISTS=$(BUILD)/wiring/build/extracted/bhips_stage.spice
+
+# V_CF held by the keeper while the drivers switch, at every corner (signoff/keeper_hold.toml)
+.PHONY: keeper-hold-bench
+keeper-hold-bench: | install
+	signoff sim signoff/keeper_hold.toml keeper_hold --out $(BUILD)/keeper_hold
 
 # the stage's supply move after an edge of P1, on the extracted stage at tt (signoff/decoupling.toml)
 .PHONY: decoupling-bench

@@ -2,8 +2,8 @@ bhips_precharge keeper bench
 
 * for a run by hand; signoff sets the corner's vdd after it
 .param vdd=3.3
-* first run: EN rises with the keeper on and D at 0
-* second run (hold=1): the drivers switch at 450 MHz with no load current
+* EN rises with the keeper on and D at 0; benches/keeper_hold.sp holds V_CF while the drivers
+* switch, from the same netlist with hold=1
 .param hold=0 fsw=450e6 duty=0.364 cycles=40 start=2n
 .param period={1/fsw} ton={duty/fsw}
 * The hold run's operating point draws the stage record's 18 mA from CFT to CFB, so the keeper
@@ -64,26 +64,5 @@ if n1_peak > vds_d0_v
   let vds_d0_v = n1_peak
 end
 print vds_d0_v
-
-* drivers switching, mean V_CF over the last ten periods against VREF
-alterparam hold=1
-reset
-tran 10p 86n 0 50p
-let vcf = v(cft) - v(cfb)
-meas tran vcf_held avg vcf from=63.8n to=86n
-meas tran vref_held avg v(vref) from=63.8n to=86n
-meas tran driver_draw avg i(vdriver_cft) from=63.8n to=86n
-meas tran vcf_low_v min vcf from=2n to=86n
-let p1_vds = v(vdd) - v(cft)
-meas tran p1_switching_v max p1_vds from=2n to=86n
-let driver_draw_ma = driver_draw * 1e3
-print driver_draw_ma
-* a hold while the inner drivers draw under half the stage record's charge proves nothing, so it is void
-if driver_draw_ma < 9
-  echo hold_error_mv = void
-else
-  let hold_error_mv = (vcf_held - vref_held) * 1e3
-  print hold_error_mv
-end
 .endc
 .end

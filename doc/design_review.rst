@@ -79,7 +79,7 @@ Cases of the second review
    * - 2
      - When EN rises the pre-charge stops, and the inner drivers empty C_F during soft start faster than the small load current refills it, so P1 then blocks more than 2.2 V.
      - The flying domain is fed from VDD during soft start, with enough current for the inner drivers, until the load current holds V_CF.
-     - bhips_precharge holds V_CF at VDD/2 with EN low (within 0.48 % at the end of a 100 us ramp at every corner, P1 at most 1.735 V, extracted) and feeds the flying domain after EN rises through a keeper that is closed loop on V(CFT) - V(CFB) against VREF and clamped at the tail of its transconductor (23.67 mA at ss against the worst draw of 20.34 mA, extracted). With D at 0 no switch passes 1.832 V. While the drivers switch with no load current the keeper holds V_CF 51 mV under VREF at tt and 25 mV under at ff on the schematic cells (``signoff sim keeper --schematic``). On the extracted cells the hold is void, because the extracted bhips_driver passes no 450 MHz PWM pulse, and the keeper_hold row is a stretch row. From a cold start V_CF sags to 1.31 V at ff and P1 reaches 2.174 V, so the start-up row still waits on ``bhips:spec:vds_startup``. ``doc/precharge.rst`` gives the figures.
+     - bhips_precharge holds V_CF at VDD/2 with EN low (within 0.48 % at the end of a 100 us ramp at every corner, P1 at most 1.735 V, extracted) and feeds the flying domain after EN rises through a keeper that is closed loop on V(CFT) - V(CFB) against VREF and clamped at the tail of its transconductor (23.67 mA at ss against the worst draw of 20.34 mA, extracted). With D at 0 no switch passes 1.832 V. While the drivers switch with no load current the keeper holds V_CF 51 mV under VREF at tt and 25 mV under at ff on the schematic cells (``signoff sim signoff/keeper_hold.toml keeper_hold --schematic``). On the extracted cells the hold is void, because the extracted bhips_driver passes no 450 MHz PWM pulse, and the keeper_hold row is a stretch row. From a cold start V_CF sags to 1.31 V at ff and P1 reaches 2.174 V, so the start-up row still waits on ``bhips:spec:vds_startup``. ``doc/precharge.rst`` gives the figures.
    * - 3
      - An edge that the inductor does not drive (start-up with no current, or V_OUT near VDD/2 with positive current) never trips the V_DS detector, or lets a body diode conduct through a dead time that no V_DS row covers.
      - The driver has a maximum dead time that forces turn-on, the V_DS budget includes edges with positive current, and power.vds_peak_v is measured from EN rising to the end of the run.

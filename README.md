@@ -209,7 +209,7 @@ The locked divider_ratio row names bhips_stage, so `signoff run` leaves it unmea
 | leakage, EN high and KEEP low | 0.127 uA | 0.133 uA | 0.133 uA | at most 1 uA | signoff run, extracted |
 | keeper clamp | 31.89 mA | 23.67 mA | 37.63 mA | at least 20.34 mA | signoff run, extracted |
 | largest V_DS, D at 0 with the keeper on | 1.698 V | 1.639 V | 1.832 V | at most 2.2 V | signoff run, extracted |
-| V_CF held against VREF while switching | -51.2 mV | void | -25.2 mV | -100 to 100 mV (stretch) | signoff sim keeper, schematic |
+| V_CF held against VREF while switching | -51.2 mV | void | -25.2 mV | -100 to 100 mV (stretch) | make keeper-hold-bench, schematic |
 
 On the extracted cells the hold is void at every corner, because the extracted bhips_driver passes none of the 0.81 ns PWM pulses at 450 MHz and the inner drivers draw under 0.4 mA. At ss the schematic drivers draw only 2.4 mA. The keeper costs 2.4 mW of its own bias at tt on top of the (VDD - V_CF) times its current, 32.3 mW in all, which the loss model counts.
 
@@ -286,6 +286,6 @@ The planted faults are patches in `tests/faults`, each applied by `signoff` to a
 
 Each fault's build redraws only the cells its patch touches (`make gds-switches` or `make gds-stage`) over the cells already drawn.
 
-The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, the pre-charge's and keeper's figures of the tables above, and the stage's supply move after an edge (vdd_move, at tt). signoff extracts bhips_decap and bhips_stage with capacitance only, because Magic's resistance extraction of the decoupling does not end in CI's time. signoff's drc counts the MIM of every listed cell together against MIM.gR, so that item stands in `signoff/pending` as a 'tool:' row for bhips_cf and bhips_stage, and `make check-mim` holds the stage to the limit. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet.
+The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, the pre-charge's and keeper's figures of the tables above, and the stage's supply move after an edge (vdd_move, at tt). signoff extracts bhips_decap and bhips_stage with capacitance only, because Magic's resistance extraction of the decoupling does not end in CI's time. signoff's drc counts the MIM of every listed cell together against MIM.gR, so that item stands in `signoff/pending` as a 'tool:' row for bhips_cf and bhips_stage, and `make check-mim` holds the stage to the limit. bhips_decap is signed off inside bhips_stage only, because no fault or bench needs it on its own, and `signoff/cells.toml` lists it for the extraction the tests read. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet. Its run takes about 14 minutes of one core at ff and gives no figure there, so it stands in `signoff/keeper_hold.toml` and runs by hand (`make keeper-hold-bench`).
 
 The answers to the design review are in `doc/design_review.rst`.
