@@ -65,6 +65,7 @@ def main(argv=None):
     sizing.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE", dest="changes",
                         help="change one key of the specification for this run, the value in TOML (a study; repeat for more)")
     sizing.add_argument("--point", help="evaluate this design point (TOML: f_sw, C_F, L, widths) in place of the optimiser's choice")
+    sizing.add_argument("--capacitor", help="the drawn C_F's measured junction (data/sg13g2_cf.json of make measure) in place of the device data's well figures")
     sizing.set_defaults(run=size_command)
 
     # cell views

@@ -28,6 +28,7 @@ class DeviceData:
         if not isinstance(data, dict) or not isinstance(data.get("corners"), dict) or not data["corners"]:
             raise DeviceError(f"{self.path}: no corners section")
         self.data = {name: self._check_corner(name, corner) for name, corner in data["corners"].items()}
+        self.capacitor = None
 
     @classmethod
     def load(cls, path):
@@ -183,3 +184,30 @@ class DeviceData:
 
     def gate_charge_half_fc_um(self, corner, kind):
         return self._curve(corner, "gate_charge_half_fc_um", kind)
+
+
+class CapacitorData:
+    """The drawn C_F's junction to the substrate per um2 of MOS gate, from make measure."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        data = read_json(self.path, DeviceError, "no such capacitor data", "; run make measure")
+        cell = data.get("cell") if isinstance(data, dict) else None
+        corners = data.get("corners") if isinstance(data, dict) else None
+        if not isinstance(cell, dict) or not positive(cell.get("gate_um2")):
+            raise DeviceError(f"{self.path}: cell.gate_um2 is missing or not a finite positive number")
+        if not isinstance(corners, dict) or not corners:
+            raise DeviceError(f"{self.path}: no corners section")
+        self.gate_um2 = float(cell["gate_um2"])
+        self.junction_pf = {}
+        for name, corner in corners.items():
+            value = corner.get("junction_pf") if isinstance(corner, dict) else None
+            if not positive(value):
+                raise DeviceError(f"{self.path}: corners.{name}.junction_pf is {value!r}, not a finite positive number")
+            self.junction_pf[name] = float(value)
+
+    def junction_f_per_gate_um2(self, corner):
+        if corner not in self.junction_pf:
+            raise DeviceError(f"{self.path}: no corner {corner}")
+        return self.junction_pf[corner] * 1e-12 / self.gate_um2
+

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from bhips import area, cells, decoupling, spec as specification, stage_model
-from bhips.devices import DeviceData
+from bhips.devices import CapacitorData, DeviceData
 from bhips.errors import BhipsError
 from bhips.stage_model import KIND, LOSS_TERMS, SWITCHES, Design, ModelError, SaturationError, operate, swing_time
 
@@ -802,9 +802,14 @@ def run(arguments):
     changes = getattr(arguments, "changes", None) or []
     spec = specification.load(arguments.spec, changes=changes)
     devices = DeviceData(arguments.devices)
+    capacitor = getattr(arguments, "capacitor", None)
+    if capacitor:
+        devices.capacitor = CapacitorData(capacitor)
     print(f"size: {spec.path}, limits from {spec.limits_path}, devices from {arguments.devices}"
-          + "".join(f", {change}" for change in changes))
+          + (f", junction from {capacitor}" if capacitor else "") + "".join(f", {change}" for change in changes))
     command = f"bhips size stage --spec {arguments.spec} --devices {arguments.devices} --out {arguments.out}" + "".join(f" --set '{change}'" for change in changes)
+    if capacitor:
+        command += f" --capacitor {capacitor}"
     fixed = getattr(arguments, "point", None)
     if fixed:
         point, missed = fixed_point(spec, devices, fixed)

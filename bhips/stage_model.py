@@ -138,9 +138,15 @@ def flying_capacitance(spec, devices, corner, units, mos_um2=0.0):
 
 
 def junction_capacitance(spec, devices, corner, mos_um2):
-    """The MOS capacitors' n-well to the substrate, on CFT, over the swing the well sees."""
+    """The MOS capacitors' n-well to the substrate, on CFT, over the swing the well sees.
+
+    With measured capacitor data it is the drawn C_F's junction per um2 of gate; else the
+    floorplan's well at the device data's area and edge figures."""
     if mos_um2 <= 0:
         return 0.0
+    measured = getattr(devices, "capacitor", None)
+    if measured is not None:
+        return measured.junction_f_per_gate_um2(corner) * mos_um2
     block = area.mos_block(spec, mos_um2)
     return (block["footprint_um2"] * devices.well_area_ff_um2(corner) + block["outline_um"] * devices.well_edge_ff_um(corner)) * 1e-15
 

@@ -5,7 +5,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from bhips import area, decoupling, sizing, spec, stage_model
+from bhips import area, cli, decoupling, sizing, spec, stage_model
+from bhips.devices import CapacitorData, DeviceData, DeviceError
 from bhips.stage_model import Design, Stage, hard_excursion, operate
 from conftest import stage_mos_path
 
@@ -398,3 +399,52 @@ def test_point_over_the_activ_budget_is_not_chosen(order):
     chosen, missed = sizing.choose(loaded, points)
     print(f"{order}: chose the point at {chosen.worst_efficiency() * 100:.0f} %, missed {missed}")
     assert chosen is within
+
+
+# junction measured on the drawn C_F
+
+MEASURED = ROOT / "tests" / "cases" / "cf_measured.json"
+
+
+def test_measured_junction_by_hand():
+    loaded = mos_spec()
+    devices = DeviceData(ROOT / "data" / "sg13g2_devices.json")
+    modelled = stage_model.junction_capacitance(loaded, devices, "tt", MOS_UM2)
+    devices.capacitor = CapacitorData(MEASURED)
+    measured = {corner: stage_model.junction_capacitance(loaded, devices, corner, MOS_UM2) for corner in ("tt", "ss", "ff")}
+    print(f"junction at {MOS_UM2:,.0f} um2 of gate: modelled {modelled * 1e12:.3f} pF, measured at tt {measured['tt'] * 1e12:.3f} pF")
+
+    # 5, 3 and 4 pF on 100,000 um2 of gate, scaled to the gate of the design
+    for corner, junction_pf in (("tt", 5.0), ("ss", 3.0), ("ff", 4.0)):
+        assert measured[corner] == pytest.approx(junction_pf * 1e-12 * MOS_UM2 / 100000.0)
+    assert stage_model.junction_capacitance(loaded, devices, "tt", 0.0) == 0.0
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "no such capacitor data"),
+    ('"gate_um2": 100000.0', "cell.gate_um2 is missing"),
+    ('"junction_pf": 3.0', "corners.ss.junction_pf is None"),
+    ('"junction_pf": 4.0', "corners.ff.junction_pf is -4.0"),
+    ("{", "not valid JSON"),
+])
+def test_bad_capacitor_data_fails(tmp_path, change, message):
+    path = tmp_path / "cf.json"
+    if change == "{":
+        path.write_text(MEASURED.read_text()[:40])
+    elif change == '"junction_pf": 4.0':
+        path.write_text(MEASURED.read_text().replace(change, '"junction_pf": -4.0'))
+    elif change is not None:
+        path.write_text(MEASURED.read_text().replace(change, '"other": 1.0'))
+    print(f"capacitor data with {change or 'no file'}: must fail with '{message}'")
+    with pytest.raises(DeviceError, match=message):
+        CapacitorData(path)
+
+
+def test_measured_junction_named_in_the_command(tmp_path):
+    out = tmp_path / "stage.json"
+    point = ROOT / "tests" / "cases" / "mos_point.toml"
+    code = cli.main(["size", "stage", "--spec", str(PA_DRIVER_MOS), "--point", str(point), "--capacitor", str(MEASURED), "--out", str(out)])
+    record = json.loads(out.read_text())
+    print(f"command: {record['command']}")
+    assert code == 0
+    assert f"--capacitor {MEASURED}" in record["command"]
