@@ -12,6 +12,7 @@ CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf bhips_driver
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all install devices stage views gds extract measure check-layout check-current check-mim test signoff
+.PHONY: gds-cf extract-cf check-cf measure-cf density-cf
 
 all: install gds
 
@@ -62,6 +63,26 @@ gds-switches: views
 gds-stage: views
 	$(KLAYOUT) -zz -r bhips/layout/draw.py -rd plan=$(BUILD)/layout/bhips_stage.json -rd gds=$(BUILD)/gds/bhips_stage.gds
 
+# the flying capacitor of MIM over MOS alone, drawn from a sizes file in a folder of its own with a
+# sign-off configuration that lists it alone, until the stage draws it
+CF_SIZES ?= tests/cases/cf_mos_point.toml
+CF_TREE ?= $(BUILD)/cf
+gds-cf: | install
+	$(PYTHON) -m bhips.cf_views --sizes $(CF_SIZES) --out $(CF_TREE)
+	$(KLAYOUT) -zz -r bhips/layout/draw.py -rd plan=$(CF_TREE)/build/layout/bhips_cf.json -rd gds=$(CF_TREE)/build/gds/bhips_cf.gds
+
+extract-cf:
+	cd $(CF_TREE) && signoff extract signoff/bhips.toml bhips_cf
+
+# every MOS capacitor of bhips_cf with its well, source and drain on CFT and its gate on CFB, on
+# Magic's extraction, which is written for a layout that fails LVS too
+check-cf: | install
+	$(PYTHON) -m bhips.checks.cf_wells --gds $(CF_TREE)/build/gds/bhips_cf.gds --folder $(CF_TREE)/wells
+
+# the kit's density deck on bhips_cf alone, over its drawn extent
+density-cf: | install
+	$(PYTHON) -m bhips.density $(CF_TREE)/build/gds/bhips_cf.gds --out $(CF_TREE)/density
+
 # extracted netlists of every cell but the stage, as sign-off extracts them; no test reads the
 # stage's, and signoff run extracts it itself
 extract:
@@ -70,6 +91,11 @@ extract:
 # on-resistance and capacitance at every corner
 measure:
 	@for corner in tt ss ff; do $(PYTHON) -m bhips.cli measure --corner $$corner || exit 1; done
+	$(MAKE) measure-cf
+
+# C_F and its junction fraction on the extracted bhips_cf of MIM over MOS, for the sizing
+measure-cf: | install
+	$(PYTHON) -m bhips.cli measure-cf --build $(CF_TREE)/build --sizes $(CF_SIZES) --out data/sg13g2_cf.json
 
 # guard rings of the switch cells
 check-layout:
@@ -118,10 +144,11 @@ signoff:
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 
-test: install gds stage-mos
+test: install gds stage-mos gds-cf
 	$(MAKE) extract
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-layout
 	$(MAKE) check-current
 	$(MAKE) check-mim
+	$(MAKE) check-cf
 	$(MAKE) signoff

@@ -10,6 +10,7 @@ from bhips import driver
 from bhips.current import Limits
 from bhips.errors import BhipsError
 from bhips.records import read_json
+from bhips.layout import capacitor as geometry
 from bhips.layout import rules
 
 MIM_DEVICE_AREA_UM2 = 5625.0
@@ -19,6 +20,12 @@ MINIMUM_FINGER_UM = 0.30
 FINGER_GRID_NM = 10
 SWITCH_KEYS = {"device", "w_um", "l_um", "finger_w_um", "current_ma", "gate_current_ma", "isolated"}
 CAPACITOR_KEYS = {"units", "unit_um", "columns"}
+MOS_KEYS = {"mos_um2", "band_width_um", "current_ma"}
+# the specification's [mos_capacitor] footprint: Activ over the array's drawn area, gate over Activ
+MOS_ACTIV_FRACTION = 0.64
+MOS_GATE_PER_ACTIV = 0.91
+# RMS current of the switches on C_F at the drawn MIM over MOS point, when the sizes name none
+CF_CURRENT_MA = 60.0
 
 SWITCH_PORTS = {
     "sg13_hv_nmos": {"drain": "D", "gate": "G", "source": "S", "body": "VSS"},
@@ -292,7 +299,7 @@ def check_gate(plan, limits=None):
 
 
 def capacitor_plan(name, sizes):
-    unknown = set(sizes) - CAPACITOR_KEYS
+    unknown = set(sizes) - CAPACITOR_KEYS - MOS_KEYS
     if unknown:
         raise SizeError(f"{name}: unknown keys {sorted(unknown)}")
     for key in CAPACITOR_KEYS:
@@ -304,7 +311,7 @@ def capacitor_plan(name, sizes):
         raise SizeError(f"{name}: a {unit} um unit is over the {MIM_DEVICE_AREA_UM2:.0f} um2 a MIM device may have")
     if units * unit * unit > MIM_TOTAL_AREA_UM2 + 1e-9:
         raise SizeError(f"{name}: {units} units hold {units * unit * unit:.0f} um2 of MIM, over the {MIM_TOTAL_AREA_UM2:.0f} um2 budget")
-    return {
+    plan = {
         "cell": name,
         "kind": "capacitor",
         "units": int(units),
@@ -313,6 +320,139 @@ def capacitor_plan(name, sizes):
         "rows": int(math.ceil(units / min(sizes["columns"], units))),
         "ports": CAPACITOR_PORTS,
     }
+    if set(sizes) & MOS_KEYS:
+        plan["mos"] = mos_plan(name, plan, sizes)
+    return plan
+
+
+def positive(name, sizes, key):
+    value = sizes.get(key)
+    if key not in sizes:
+        raise SizeError(f"{name}: a MIM over MOS capacitor needs {key}")
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+        raise SizeError(f"{name}: {key} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def mos_plan(name, plan, sizes, limits=None):
+    """MOS capacitors under the MIM array and in a band above it, and the CFT strips beside the MIM."""
+    limits = limits or Limits()
+    mos_um2 = positive(name, sizes, "mos_um2")
+    band_width = positive(name, sizes, "band_width_um")
+    current = positive(name, sizes, "current_ma") if "current_ma" in sizes else CF_CURRENT_MA
+    width, height = geometry.UNIT_CELL_UM
+    unit = geometry.unit_figures()
+
+    # whole devices within the specification's footprint
+    devices = math.ceil(mos_um2 / geometry.MOS_GATE_UM2 - 1e-9)
+    footprint = devices * unit["area_um2"]
+    limit = mos_um2 / (MOS_ACTIV_FRACTION * MOS_GATE_PER_ACTIV)
+    if footprint > limit + 1e-6:
+        raise SizeError(f"{name}: {devices} devices take {footprint:.0f} um2, over the {limit:.0f} um2 the specification's footprint allows "
+                        f"for {mos_um2:.0f} um2 of gate; use a multiple of {geometry.MOS_GATE_UM2:.0f} um2")
+
+    # MIM array right of the left strip, its Metal5 on the cell's bottom edge
+    pitch = plan["unit_um"] + geometry.UNIT_GAP
+    x0, y0 = geometry.mim_origin(True)
+    mim_right = x0 + plan["columns"] * pitch - geometry.UNIT_GAP
+    mim_top = y0 + plan["rows"] * pitch - geometry.UNIT_GAP + geometry.PLATE_OVERHANG
+    full_rows = plan["units"] // plan["columns"]
+
+    # under the MIM and the right strip, then the band from the left edge up
+    columns = math.ceil((mim_right + geometry.SIDE) / width - 1e-9)
+    rows = math.ceil(mim_top / height - 1e-9)
+    under = min(devices, columns * rows)
+    band = devices - under
+    band_columns = int(math.floor(band_width / width + 1e-9))
+    if band and band_columns < 1:
+        raise SizeError(f"{name}: a band {band_width} um wide holds no {width} um unit cell")
+    band_rows = math.ceil(band / band_columns - 1e-9) if band else 0
+    under_rows = math.ceil(under / columns - 1e-9)
+    band_y = round(rows * height, 3)
+
+    # CFT strips, each alone sized for the whole current
+    left_rows = list(range(plan["rows"]))
+    right_rows = list(range(full_rows))
+    rails = [round(row * height, 3) for row in range(under_rows)]
+    strips = []
+    for side, strip_rows in (("left", left_rows), ("right", right_rows)):
+        if side == "left":
+            top_metal = (0.0, geometry.STRIP_TOP_METAL)
+            metal5 = (0.0, round(x0 - geometry.STRIP_METAL5_GAP, 3))
+        else:
+            top_metal = (round(mim_right + geometry.STRIP_TOP_GAP, 3), round(mim_right + geometry.SIDE, 3))
+            metal5 = (round(mim_right + geometry.STRIP_METAL5_GAP, 3), round(mim_right + geometry.SIDE, 3))
+        top = round(y0 + len(strip_rows) * pitch - geometry.UNIT_GAP + geometry.PLATE_OVERHANG, 3)
+        inner = (top_metal[1] - top_metal[0] - 2 * geometry.TOP_VIA_ENCLOSURE, top - 2 * geometry.TOP_VIA_ENCLOSURE)
+        top_vias = math.prod(rules.cuts_in_row(length, rules.TOP_VIA_SIZE, rules.TOP_VIA_SPACE) for length in inner)
+        per_rail = math.prod(geometry.cuts_in_box(0.0, geometry.METAL4_CFT[0], metal5[1] - metal5[0], geometry.METAL4_CFT[1]))
+        under_strip = [rail for rail in rails if rail + geometry.METAL4_CFT[1] <= top]
+        if side == "right":
+            # the right strip lies over the rows that reach it
+            under_strip = [rail for index, rail in enumerate(under_strip) if (index + 1) * columns <= under]
+        via4 = per_rail * len(under_strip)
+        capacity = min(limits.cut_ma("TopVia1", top_vias), limits.cut_ma("Via4", via4))
+        if side == "left" and capacity < current - 1e-9:
+            raise SizeError(f"{name}: the left CFT strip's {top_vias} TopVia1 and {via4} Via4 carry {capacity:.1f} mA, under {current:.1f} mA")
+        strips.append({
+            "side": side,
+            "top_metal_um": list(top_metal),
+            "metal5_um": list(metal5),
+            "y_um": [0.0, top],
+            "rows": strip_rows,
+            "top_via_cuts": top_vias,
+            "via4_per_rail": per_rail,
+            "via4_cuts": via4,
+            "capacity_ma": round(capacity, 2),
+        })
+
+    # grid currents, the whole current taken by the MOS part
+    per_device = current / devices
+    grid = {
+        "device_ma": round(per_device, 4),
+        "row_ma": round(per_device * columns, 3),
+        "row_capacity_ma": round(limits.wire_ma("Metal4", geometry.METAL4_CFT[1] - geometry.METAL4_CFT[0])
+                                 + limits.wire_ma("Metal2", geometry.METAL2_CFT[1] - geometry.METAL2_CFT[0]), 3),
+        "line_ma": round(per_device * (band_rows + rows), 3),
+        "line_capacity_ma": round(limits.wire_ma("Metal3", geometry.LINE_WIDTH), 3),
+        "device_cut_capacity_ma": round(min(limits.cut_ma("Via1", min(unit["via1_cuts"].values())),
+                                            limits.cut_ma("Via2", min(unit["via2_cuts"].values())),
+                                            limits.cut_ma("Via3", min(unit["via3_cuts"].values()))), 3),
+    }
+    for figure, capacity in (("row_ma", "row_capacity_ma"), ("line_ma", "line_capacity_ma"), ("device_ma", "device_cut_capacity_ma")):
+        if grid[figure] > grid[capacity]:
+            raise SizeError(f"{name}: {figure} {grid[figure]} mA is over its {grid[capacity]} mA")
+
+    mos = {
+        "device": geometry.MOS_DEVICE,
+        "w_um": geometry.MOS_FINGERS * geometry.MOS_FINGER_UM,
+        "l_um": geometry.MOS_LENGTH_UM,
+        "fingers": geometry.MOS_FINGERS,
+        "finger_w_um": geometry.MOS_FINGER_UM,
+        "mos_um2": round(mos_um2, 1),
+        "devices": devices,
+        "gate_um2": round(devices * geometry.MOS_GATE_UM2, 1),
+        "unit_cell_um": [width, height],
+        "unit": unit,
+        "footprint_um2": round(footprint, 1),
+        "footprint_limit_um2": round(limit, 1),
+        "band_width_um": round(band_width, 3),
+        "under": {"origin_um": [0.0, 0.0], "columns": columns, "rows": under_rows, "devices": under},
+        "band": {"origin_um": [0.0, band_y], "columns": band_columns if band else 0, "rows": band_rows, "devices": band},
+        "mim_origin_um": [x0, y0],
+        "box_um": [round(max(columns * width, band_columns * width if band else 0.0, mim_right + geometry.SIDE), 3),
+                   round(band_y + band_rows * height if band else max(under_rows * height, mim_top), 3)],
+        "current_ma": current,
+        "strips": strips,
+        "grid": grid,
+    }
+    pads = geometry.pad_sites({**plan, "mos": mos})
+    mos["via4_pads"] = len(pads)
+    mos["via4_pad_cuts"] = sum(pad[4] for pad in pads)
+    if limits.cut_ma("Via4", mos["via4_pad_cuts"]) < current - 1e-9:
+        raise SizeError(f"{name}: {mos['via4_pad_cuts']} Via4 from the CFB pads to the bottom plates carry under {current:.1f} mA")
+    mos["wiring_ohm"] = geometry.wiring_estimate({**plan, "mos": mos})
+    return mos
 
 
 def plans(sizes):

@@ -28,6 +28,11 @@ def measure_command(arguments):
     return 0
 
 
+def measure_cf_command(arguments):
+    measure.write_flying_data(arguments.build, arguments.out, arguments.sizes)
+    return 0
+
+
 def char_command(arguments):
     from bhips import characterise
     return characterise.run(arguments)
@@ -78,6 +83,13 @@ def main(argv=None):
     measuring.add_argument("--build", default="build", help="build folder")
     measuring.add_argument("--corner", default="tt", help="corner of the specification")
     measuring.set_defaults(run=measure_command)
+
+    # flying capacitor with MOS capacitors, for the sizing
+    flying = commands.add_parser("measure-cf", help="measure C_F and its junction fraction on the extracted bhips_cf at every corner")
+    flying.add_argument("--build", default="build/cf/build", help="build folder of bhips_cf alone (make gds-cf, make extract-cf)")
+    flying.add_argument("--sizes", default="tests/cases/cf_mos_point.toml", help="sizes file the cell was drawn from, named in the data")
+    flying.add_argument("--out", default="data/sg13g2_cf.json", help="data to write")
+    flying.set_defaults(run=measure_cf_command)
 
     # benches
     benching = commands.add_parser("bench", help="run a design bench in ngspice")

@@ -67,6 +67,17 @@ def main(plan_path, gds_path):
         with open(plan_path, "w") as handle:
             json.dump(plan, handle, indent=2)
             handle.write("\n")
+    elif plan.get("mos"):
+        # the MOS arrays stay arrays of their unit cell, for quick checks and extraction; only the
+        # kit's PCells are drawn into the cells that place them
+        DRAWERS[plan["kind"]](layout, top, plan)
+        for cell in list(layout.each_cell()):
+            for instance in list(cell.each_inst()):
+                if instance.cell.is_proxy():
+                    instance.flatten()
+        for cell in list(layout.each_cell()):
+            if cell.is_proxy():
+                layout.delete_cell(cell.cell_index())
     else:
         DRAWERS[plan["kind"]](layout, top, plan)
 

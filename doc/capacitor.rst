@@ -1,0 +1,80 @@
+Flying capacitor of MIM over MOS
+================================
+
+``bhips_cf`` holds C_F. From a sizes file without ``mos_um2`` it is the cap_cmim array alone, drawn as before. With ``mos_um2`` it is the same cap_cmim array over hv PMOS capacitors, with more of them in a band above the array, and this document describes that cell. The stage does not place it yet. ``make gds-cf`` draws it alone from ``tests/cases/cf_mos_point.toml``, the point of ``make stage-mos`` with the 12 columns and the 640 um band that the sizing is to write.
+
+The cell
+--------
+
+The MOS capacitor is the one that ``bhips char`` measures, an sg13_hv_pmos of 10 fingers of 10 x 5 um. Its n-well, source and drain are on CFT and its gate is on CFB, so it is in inversion at V_GS = -V_CF and its well never sees CFB going below VSS at a hard edge.
+
+Each capacitor sits in a unit cell of 55.34 x 15.48 um with its n-taps, its n-well and thick oxide over the whole cell, and its wiring from Metal1 to Metal4. The cell is drawn once and placed in arrays, so every array is one well. The well encloses the Activ by 0.62 um, which sets the width, and no deep n-well is drawn. In the unit cell:
+
+- Three n-taps lie under a Metal1 bar below the device that joins its source and drain strips.
+- A poly bar joins the gates above the device, contacted to a Metal1 bar.
+- Metal2 and Metal4 run across the cell, CFT on both and CFB on Metal2, with a CFB pad on Metal4.
+- Two Metal3 lines 14 um wide run up the cell, one for each plate, with Via2 and Via3 where a line crosses its own plate's metal.
+
+Activ covers 63.4 % of the unit cell and gate 58.4 %, against the 0.64 x 0.91 = 58.2 % that the specification's ``[mos_capacitor]`` assumes. Every metal covers less than 60 %.
+
+From the bottom edge up:
+
+- The MIM array, drawn as before (units at a 3 um gap, top plates joined on TopMetal1, bottom plates on Metal5) with its Metal5 on the cell's bottom edge. MOS capacitors fill the area under it.
+- The band, from the cell's left edge, ``band_width_um`` wide and as many rows as the remaining capacitors need. It holds Metal1 to Metal4 only, so the stage can route over it on Metal5 and above.
+
+CFB reaches the bottom plates through Via4 from every CFB pad that lies under a plate. CFT reaches the top plates through a strip at each side of the MIM array: Via4 from the Metal4 rails to a Metal5 strip, TopVia1 to a TopMetal1 strip, and a TopMetal1 strap from the strip into the top plate of each row. The right strip runs beside the full rows only. Each strip alone carries the whole current of C_F, 60 mA RMS at the drawn point unless the sizes name ``current_ma``, and the plan refuses a cell whose left strip, grid or pads cannot carry it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - CFT
+     - TopMetal1, in the first gap between top plates
+     - top plates, n-wells, sources and drains
+   * - CFB
+     - Metal5, on the strap between the first two rows of bottom plates
+     - bottom plates and gates
+
+Plan
+----
+
+The plan (``build/cf/build/layout/bhips_cf.json``) records under ``mos`` the device count, the unit cell and its figures, the drawn footprint against the specification's, the placement of the array under the MIM and of the band, the strips with their cuts, the grid's currents and the wiring estimate. The drawn array holds whole devices, at least ``mos_um2`` of gate, and it must fit the specification's footprint, ``mos_um2`` / (0.64 x 0.91). A multiple of 500 um2 always fits. One um2 of gate more than 200,000 um2 needs a 401st device and does not fit.
+
+The schematic lists both parts, with the width of all ten fingers as the switch schematics write it:
+
+.. code-block:: none
+
+   XC1 CFT CFB cap_cmim w=75.0u l=75.0u m=31
+   XM1 CFT CFB CFT CFT sg13_hv_pmos w=100.0u l=5.0u ng=10 m=400
+
+Results at the drawn point
+--------------------------
+
+RESULTS
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - What
+     - Test or run
+     - Result
+   * - The plan
+     - ``tests/test_cf_plan.py``
+     - the device count, the footprint within the sizing's ``mos_footprint_um2`` and one um2 of gate past it refused, the band above the MIM from the left edge with nothing above Metal4 in it, the MIM-only plan as before, a missing, negative, garbled or unknown key refused, the left strip and a grid line just past their current, and the wiring estimate of one and of two devices by hand
+   * - The drawn cell
+     - ``tests/test_cf_layout.py``
+     - on ``tests/cases/cf_mos_small.toml``: the band holds Metal1 to Metal4 only, the capacitors are arrays of one unit cell, the gate area is the plan's, the well is one and holds all Activ, no deep n-well, the ports are labelled on their metal, and the MIM-only cell of ``tests/cases/first_cells.toml`` is shape for shape the cell drawn before this change
+   * - The well check
+     - ``tests/test_cf_wells.py``, ``make check-cf``
+     - see below
+   * - C_F and the junction
+     - ``tests/test_measure_cf.py``
+     - see Results

@@ -32,7 +32,7 @@ The cells are the central devices of the stage, their gate driver, the reference
 | bhips_psw_inner | P2, the same cell with 196 fingers, its well tied to CFT in the stage | D, G, S, B (well) |
 | bhips_nsw | N1, sg13_hv_nmos, 50 fingers of 10 um, L 0.45 um, in a closed p+ tap ring | D, G, S, VSS (ring and substrate) |
 | bhips_nsw_iso | N2, 196 fingers of 10 um in an isolated p-well (the kit's isolbox) | D, G, S, B (p-well), ISO (isolation well) |
-| bhips_cf | C_F, 31 cap_cmim units of 75 x 75 um (174,375 um2 of MIM) | CFT (top plates), CFB (bottom plates) |
+| bhips_cf | C_F, 31 cap_cmim units of 75 x 75 um (174,375 um2 of MIM); from sizes with `mos_um2`, the same units over 400 hv PMOS capacitors and a band of them above, drawn alone by `make gds-cf` ([doc/capacitor.rst](doc/capacitor.rst)) | CFT (top plates), CFB (bottom plates) |
 | bhips_driver | Gate driver of the four switches, 196 hv devices, 945 x 157 um ([doc/driver.rst](doc/driver.rst)) | PWM_A, PWM_B, EN, SW, CFT, CFB, GP1, GN1, GP2, GN2, VDD, VSS |
 | bhips_divider | VDD/2 reference, 48 rppd units of 1.3 x 47.91 um in a common-centroid array with dummies on every edge, 63.6 x 107.3 um ([doc/divider.rst](doc/divider.rst)) | VDD, VSS, VREF |
 | bhips_precharge | Pre-charge of C_F to VDD/2 with EN low, and the closed-loop keeper of the flying domain, 58 devices, 236.4 x 228.9 um ([doc/precharge.rst](doc/precharge.rst)) | VDD, VSS, EN, KEEP, VREF, CFT, CFB |
@@ -245,7 +245,7 @@ You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspic
 | `make` | Installs what is missing into `.venv`, sizes the stage into `build/stage.json`, writes the cell plans and schematics, and draws every cell into `build/gds` |
 | `make test` | Runs the unit tests, `make check-layout`, `make check-current` and the whole sign-off, and prints the open items of `signoff/pending` |
 
-The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
+The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make gds-cf`, `make extract-cf`, `make check-cf`, `make density-cf` and `make measure-cf`, the flying capacitor of MIM over MOS alone (its drawing, extraction, well check, density and C_F), `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
 
 ## Known gaps
 
