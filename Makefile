@@ -67,7 +67,7 @@ gds-stage: views
 # sign-off configuration that lists it alone, until the stage draws it
 CF_SIZES ?= tests/cases/cf_mos_point.toml
 CF_TREE ?= $(BUILD)/cf
-gds-cf: | install
+gds-cf:
 	$(PYTHON) -m bhips.cf_views --sizes $(CF_SIZES) --out $(CF_TREE)
 	$(KLAYOUT) -zz -r bhips/layout/draw.py -rd plan=$(CF_TREE)/build/layout/bhips_cf.json -rd gds=$(CF_TREE)/build/gds/bhips_cf.gds
 
@@ -76,11 +76,11 @@ extract-cf:
 
 # every MOS capacitor of bhips_cf with its well, source and drain on CFT and its gate on CFB, on
 # Magic's extraction, which is written for a layout that fails LVS too
-check-cf: | install
+check-cf:
 	$(PYTHON) -m bhips.checks.cf_wells --gds $(CF_TREE)/build/gds/bhips_cf.gds --folder $(CF_TREE)/wells
 
 # the kit's density deck on bhips_cf alone, over its drawn extent
-density-cf: | install
+density-cf:
 	$(PYTHON) -m bhips.density $(CF_TREE)/build/gds/bhips_cf.gds --out $(CF_TREE)/density
 
 # extracted netlists of every cell but the stage, as sign-off extracts them; no test reads the
@@ -94,7 +94,7 @@ measure:
 	$(MAKE) measure-cf
 
 # C_F and its junction fraction on the extracted bhips_cf of MIM over MOS, for the sizing
-measure-cf: | install
+measure-cf:
 	$(PYTHON) -m bhips.cli measure-cf --build $(CF_TREE)/build --sizes $(CF_SIZES) --out data/sg13g2_cf.json
 
 # guard rings of the switch cells

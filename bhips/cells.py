@@ -384,7 +384,7 @@ def mos_plan(name, plan, sizes, limits=None):
             metal5 = (round(mim_right + geometry.STRIP_METAL5_GAP, 3), round(mim_right + geometry.SIDE, 3))
         top = round(y0 + len(strip_rows) * pitch - geometry.UNIT_GAP + geometry.PLATE_OVERHANG, 3)
         inner = (top_metal[1] - top_metal[0] - 2 * geometry.TOP_VIA_ENCLOSURE, top - 2 * geometry.TOP_VIA_ENCLOSURE)
-        top_vias = math.prod(rules.cuts_in_row(length, rules.TOP_VIA_SIZE, rules.TOP_VIA_SPACE) for length in inner)
+        top_vias = math.prod(rules.cuts_in_row(length, rules.TOP_VIA_SIZE, rules.BUS_TOP_VIA_SPACE) for length in inner)
         per_rail = math.prod(geometry.cuts_in_box(0.0, geometry.METAL4_CFT[0], metal5[1] - metal5[0], geometry.METAL4_CFT[1]))
         under_strip = [rail for rail in rails if rail + geometry.METAL4_CFT[1] <= top]
         if side == "right":

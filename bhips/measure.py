@@ -126,14 +126,52 @@ def render(name, **values):
     return environment.get_template(name).render(models=models, **values)
 
 
-def without_devices(netlist, target):
-    """The netlist with its MOS and MIM instances taken out: with V_CF held, they carry no charge to the
-    substrate, and the kit's MOS subcircuit takes ngspice about 30 ms an instance to read."""
+def merged_netlist(netlist, target, drop):
+    """The netlist without the instances of the models in drop, and with the pieces that its wire
+    resistors join merged into one node each, named after its port or ground. Returns the number of
+    instances taken out."""
+    from bhips.checks.cf_wells import WIRE_LIMIT_OHM, Failure, Nets, value
+
     lines = Path(netlist).read_text().splitlines()
-    kept = [line for line in lines if not set(line.split()[1:]) & {"sg13_hv_pmos", "cap_cmim"}]
+    nets, ports, kept, removed = Nets(), set(), [], 0
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            ports.update(words[2:])
+        if set(words[1:]) & set(drop):
+            removed += 1
+            continue
+        if words[0][:1].upper() == "R" and len(words) == 4:
+            try:
+                ohms = value(words[3], number)
+            except Failure as failure:
+                raise MeasureError(f"{netlist}: {failure}") from None
+            if ohms < WIRE_LIMIT_OHM:
+                nets.join(words[1], words[2])
+                continue
+        kept.append(words)
+
+    names = {nets.find(node): node for node in list(nets.parent) if node in ports or node == "0"}
+
+    def name(node):
+        return names.get(nets.find(node), nets.find(node)) if node in nets.parent else node
+
+    written = []
+    for words in kept:
+        first = words[0][:1].upper()
+        if first in ("R", "C") and len(words) == 4:
+            ends = [name(node) for node in words[1:3]]
+            if ends[0] == ends[1]:
+                continue
+            words = [words[0], *ends, words[3]]
+        elif first == "X":
+            words = [words[0], *(name(word) if "=" not in word and index < len(words) - 1 else word for index, word in enumerate(words[1:], 1))]
+        written.append(" ".join(words))
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    Path(target).write_text("\n".join(kept) + "\n")
-    return len(lines) - len(kept)
+    Path(target).write_text("\n".join(written) + "\n")
+    return removed
 
 
 def measure_flying(plan, view, netlist, gds, corner, folder):
@@ -147,12 +185,15 @@ def measure_flying(plan, view, netlist, gds, corner, folder):
     output = run_deck(render("capacitor_mos.sp.j2", netlist=Path(netlist).resolve(), frequency=FREQUENCY_HZ, **common), folder / "cf",
                       timeout=CF_TIMEOUT_S)
     figures = {"c_f_pf": parse(output, "c_f_pf")}
+    # With V_CF held the capacitors carry no charge to the substrate, and once the plates have settled
+    # the wires' resistance moves none either, so this run holds neither: the kit's MOS subcircuit
+    # takes ngspice about 30 ms an instance to read, and an rc extraction holds 380,000 resistors.
     bare = folder / "bare.spice"
-    if not without_devices(netlist, bare):
+    if not merged_netlist(netlist, bare, ("sg13_hv_pmos", "cap_cmim")):
         raise MeasureError(f"{netlist}: no sg13_hv_pmos or cap_cmim")
     output = run_deck(render("capacitor_substrate.sp.j2", netlist=bare.resolve(), well=well, swing=round(corner["vdd"] / 2, 6),
                              delay_ns=SWING_DELAY_NS, ramp_ns=SWING_RAMP_NS, hold_ns=SWING_HOLD_NS, step_ps=SWING_STEP_PS, **common),
-                      folder / "substrate")
+                      folder / "substrate", timeout=CF_TIMEOUT_S)
     figures.update({name: parse(output, name) for name in ("junction_pf", "bottom_pf")})
     if figures["c_f_pf"] <= 0:
         raise MeasureError(f"{plan['cell']}: C_F of {figures['c_f_pf']} pF")
@@ -163,27 +204,22 @@ def measure_flying(plan, view, netlist, gds, corner, folder):
 
 def mos_series_resistance(plan, view, netlist, corner, folder, shorted=False):
     """Real part of the MOS part's impedance at the switching frequency, the MIM units taken out of the
-    netlist, and the MOS part's capacitance there. With shorted, every wire resistor of the extracted
-    netlist is a short, which leaves the devices' own series resistance."""
+    netlist, and the MOS part's capacitance there. With shorted, the pieces that the extracted netlist's
+    wire resistors join are one node each, which leaves the devices' own series resistance."""
     if not Path(netlist).is_file():
         raise MeasureError(f"{netlist}: no such netlist")
-    lines = Path(netlist).read_text().splitlines()
-    kept = [line for line in lines if "cap_cmim" not in line.split()]
-    if len(kept) == len(lines):
-        raise MeasureError(f"{netlist}: no cap_cmim to take out")
-    if shorted:
-        wires = 0
-        for index, line in enumerate(kept):
-            words = line.split()
-            if len(words) == 4 and words[0][:1].upper() == "R" and not words[0].lower().startswith(("rfloat", "rsubstrate")):
-                kept[index] = f"{words[0]} {words[1]} {words[2]} 1e-6"
-                wires += 1
-        if not wires:
-            raise MeasureError(f"{netlist}: no wire resistors to short")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     mos_only = folder.parent / f"{folder.name}-mos.spice"
-    mos_only.write_text("\n".join(kept) + "\n")
+    if shorted:
+        if not merged_netlist(netlist, mos_only, ("cap_cmim",)):
+            raise MeasureError(f"{netlist}: no cap_cmim to take out")
+    else:
+        lines = Path(netlist).read_text().splitlines()
+        kept = [line for line in lines if "cap_cmim" not in line.split()]
+        if len(kept) == len(lines):
+            raise MeasureError(f"{netlist}: no cap_cmim to take out")
+        mos_only.parent.mkdir(parents=True, exist_ok=True)
+        mos_only.write_text("\n".join(kept) + "\n")
     text = render("capacitor_esr.sp.j2", plan=plan, view=view, netlist=mos_only.resolve(), corner=corner, vcf=VCF_V, frequency=ESR_FREQUENCY_HZ)
     output = run_deck(text, folder, timeout=CF_TIMEOUT_S)
     return {name: parse(output, name) for name in ("esr_ohm", "mos_pf")}

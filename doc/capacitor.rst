@@ -55,7 +55,81 @@ The schematic lists both parts, with the width of all ten fingers as the switch 
 Results at the drawn point
 --------------------------
 
-RESULTS
+The figures below come from ``make gds-cf`` on ``tests/cases/cf_mos_point.toml``, ``signoff run signoff/bhips.toml --only drc`` and ``--only lvs`` and ``signoff extract signoff/bhips.toml bhips_cf`` in ``build/cf`` (``make extract-cf``), ``make density-cf`` and ``make measure-cf``, all on cores 2 and 3.
+
+.. list-table:: The cell
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 940.78 x 448.92 um: the MIM array with 255 capacitors under it (17 columns, 15 rows, 940.78 x 232.2 um), and the band of 145 from the left edge (11 columns, 13 full rows and 2 capacitors in the last, 608.74 um wide)
+   * - Capacitors
+     - 400 of 10 fingers, 200,000 um2 of gate, in 342,665 um2 of unit cells against the specification's 343,407 um2
+   * - Well
+     - one, 342,665 um2 with 2,779.4 um of edge
+   * - Activ
+     - 51.41 % of the drawn extent, 54.69 % in the worst 800 um window, against AFil.g3's 65 %
+   * - GatPoly
+     - 54.73 % of the drawn extent, 58.22 % in the worst window
+   * - Density deck
+     - marks only M1.j and TM2.c, the minimum densities of Metal1 and TopMetal2, which the stage's filler is to meet
+   * - signoff drc
+     - PASS, 193 s, no rule waived
+   * - signoff lvs
+     - PASS, 221 s
+   * - Extraction with resistance
+     - 24 minutes of one core, 386,000 lines (4,000 fingers, 382,000 wire resistors); with capacitance only, 3.5 minutes
+
+``make density-cf`` runs the kit's density deck over the cell's drawn extent and measures the Activ and GatPoly windows itself, 800 um windows in steps of 400 um as the deck lays them and clipped to the extent. It fails when the deck marks AFil.g3 or when a window holds 65 % of Activ or more. The deck marks AFil.g1 (55 % of the extent) only in a cell that is all MOS capacitors, such as ``tests/cases/cf_mos_small.toml``.
+
+C_F and the junction are measured by ``make measure-cf`` (run by ``make measure``) on the extracted cell at every corner, and written to ``data/sg13g2_cf.json`` for the sizing. C_F is the small-signal capacitance at 1 MHz with the top plate 1.65 V above the bottom plate. The junction is the top plate's charge into the substrate while both plates move by VDD/2 at that V_CF, over the move, as an outer switch moves them. Magic extracts no well junction, so the deck adds the kit's ddnwpsub at the drawn well's area and edge, read from the GDS. That run leaves out the capacitors, which carry no charge to the substrate at a held V_CF, and merges each net's pieces. The hand figures take the device data at V_CF 1.65 V, cap_cmim over the drawn MIM area and the MOS capacitance over the drawn gate, and the well data over the drawn well.
+
+.. list-table:: C_F and its junction, extracted, from ``make measure-cf``
+   :header-rows: 1
+
+   * - Corner
+     - C_F (pF)
+     - By hand (pF)
+     - CFT to substrate (pF)
+     - By hand (pF)
+     - Junction fraction
+     - CFB to substrate (pF)
+   * - tt
+     - 1173.05
+     - 1149.3
+     - 11.475
+     - 11.478
+     - 0.978 %
+     - 0.188
+   * - ss
+     - 1160.81
+     - 1135.9
+     - 6.329
+     - 6.414
+     - 0.545 %
+     - 0.188
+   * - ff
+     - 1186.65
+     - 1164.1
+     - 10.127
+     - 10.024
+     - 0.853 %
+     - 0.188
+
+The extracted C_F is about 2 % over the hand figure, the coupling of the Metal4 rails under the bottom plates (51 pF in the extraction) less the extracted fingers' smaller overlap capacitance. The junction agrees within 1.3 %. At ss the hand figure's swing starts at VDD/2 of the corner, the run's at 1.65 V. The sizing's model holds 1149 pF and 11.50 pF (1.0 %) at tt.
+
+Wiring resistance
+-----------------
+
+WIRING
+
+Well check
+----------
+
+``make check-cf`` extracts the drawn cell with Magic and the kit's technology, connectivity only and flat, and fails unless every sg13_hv_pmos has its source, drain and body on CFT and its gate on CFB. It reads signoff's extraction too (``python -m bhips.checks.cf_wells build/cf/build/extracted/bhips_cf.spice``), whose pieces of a net it joins through their wire resistors. It uses Magic's own extraction because ``signoff extract`` writes nothing for a layout that fails LVS, and a well on CFB does. A missing file, a netlist with no MOS capacitor, ports joined by wiring and any line it cannot read all fail. On the drawn point it reads 4,000 fingers in about 20 s and passes.
+
+The planted bug ``tests/faults/cf_well.patch`` (``cf_well`` in ``signoff/bhips.toml``) moves the unit cell's n-taps under the CFB rail, so every well is on CFB. ``make gds-cf`` then ``make check-cf`` on a patched copy failed with "X0 (line 3) has its body on CFB, not CFT" on all 4,000 fingers, and passes on a clean copy.
 
 Checks
 ------

@@ -107,7 +107,7 @@ These findings concern the C_F of MIM over MOS at a low switching frequency. The
      - serious
      - The MOS capacitor's well junction moves by VDD/2 at each outer edge. With hard rising plate edges it costs half C V squared every period, and no f_sw lowers it.
      - The loss model counts the junction on every hard or partly swung edge, and the ripple model its step on CFT. The sizing chooses L between all-soft and hard rising edges by the loss model.
-     - ``bhips char`` measures the well's junction per um2 and per um of edge at every corner (the kit's deep n-well model, the only well junction it has). ``tests/test_sizing_mos.py`` holds the junction capacitance, its loss at a hard edge and its V_CF step to hand calculations, and the choice of edges in both orders. The sized point of ``tests/cases/pa_driver_mos.toml`` has 11.50 pF of junction on 1149 pF at tt (1.0 %), and every edge soft. ``tests/test_stage_model_mos.py`` runs that point in ngspice with and without the junction: the model's junction term is 0.685 mW against the run's 0.611 mW, within its 20 %, and at an 80 MHz point of an earlier sizing it read 0.633 against 0.299 mW (``doc/sizing.rst``). The junction fraction of the drawn C_F and the power bench at both ends of L are not built yet.
+     - ``bhips char`` measures the well's junction per um2 and per um of edge at every corner (the kit's deep n-well model, the only well junction it has). ``tests/test_sizing_mos.py`` holds the junction capacitance, its loss at a hard edge and its V_CF step to hand calculations, and the choice of edges in both orders. The sized point of ``tests/cases/pa_driver_mos.toml`` has 11.50 pF of junction on 1149 pF at tt (1.0 %), and every edge soft. ``tests/test_stage_model_mos.py`` runs that point in ngspice with and without the junction: the model's junction term is 0.685 mW against the run's 0.611 mW, within its 20 %, and at an 80 MHz point of an earlier sizing it read 0.633 against 0.299 mW (``doc/sizing.rst``). The junction fraction of the drawn C_F of MIM over MOS, drawn alone, comes from ``make measure`` into ``data/sg13g2_cf.json`` for the sizing (``doc/capacitor.rst``), and ``tests/test_measure_cf.py`` holds it to a hand calculation from the well data. The power bench at both ends of L is not built yet.
    * - 15
      - serious
      - SW holds a hard edge for only about 70 ps, the plates for about 0.7 ns. Past it the off switch conducts in reverse and P2 or N2 blocks up to 3.5 V.
@@ -117,7 +117,7 @@ These findings concern the C_F of MIM over MOS at a low switching frequency. The
      - major
      - The density deck caps Activ at 55 % of the drawn extent (AFil.g1). The MOS of C_F, the decoupling, the switches and the drivers share it.
      - One Activ budget in the sizing, the decoupling sized from the charge at each edge with the hard plate edge, and the stage checked with the density deck.
-     - The sizing holds Activ of the MOS array, the decoupling, the switches and the drawn blocks within ``activ_budget`` of the floorplan's box. ``tests/test_sizing.py`` shows that a budget just under the chosen point's Activ changes the choice, and ``tests/test_spec.py`` refuses a budget over 55 %. The area estimate holds the decoupling and the routing and is within 1 % of the drawn stage (963,619 against 955,338 um2, ``tests/test_sizing.py``). At the MIM over MOS point the decoupling and the area row, not the Activ budget, limit the MOS to 200,000 um2 of gate, and Activ is 47.4 %. ``tests/test_sizing_mos.py`` holds the hard plate edge's charge in the decoupling's edge cases. The density check of the drawn stage is not built yet.
+     - The sizing holds Activ of the MOS array, the decoupling, the switches and the drawn blocks within ``activ_budget`` of the floorplan's box. ``tests/test_sizing.py`` shows that a budget just under the chosen point's Activ changes the choice, and ``tests/test_spec.py`` refuses a budget over 55 %. The area estimate holds the decoupling and the routing and is within 1 % of the drawn stage (963,619 against 955,338 um2, ``tests/test_sizing.py``). At the MIM over MOS point the decoupling and the area row, not the Activ budget, limit the MOS to 200,000 um2 of gate, and Activ is 47.4 %. ``tests/test_sizing_mos.py`` holds the hard plate edge's charge in the decoupling's edge cases. The drawn C_F of MIM over MOS, alone, meets AFil.g3 in the kit's density deck (``make density-cf``, ``doc/capacitor.rst``). The density check of the drawn stage is not built yet.
    * - 17
      - major
      - At light load the trim runs out, and with the keeper released V_CF falls to 1.2 V within about 1 us.
@@ -127,4 +127,4 @@ These findings concern the C_F of MIM over MOS at a low switching frequency. The
      - major
      - A MOS capacitor well on CFB forward-biases at every hard rising edge of the outer pair.
      - The MOS capacitor is an sg13_hv_pmos with n-well, source and drain on CFT and gate on CFB.
-     - ``bhips char`` characterises exactly that device, and the sizing puts its junction on CFT only (``tests/test_sizing_mos.py``). The drawn cell, its check and the power bench's lowest well voltage are not built yet.
+     - ``bhips char`` characterises exactly that device, and the sizing puts its junction on CFT only (``tests/test_sizing_mos.py``). bhips_cf of MIM over MOS draws it so, and ``make check-cf`` fails unless every sg13_hv_pmos of its extraction has its source, drain and body on CFT and its gate on CFB (``tests/test_cf_wells.py``, and the planted bug ``cf_well`` in ``signoff/bhips.toml``, which moves the n-taps under the CFB rail). The power bench's lowest well voltage is not built yet.

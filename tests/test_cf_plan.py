@@ -111,10 +111,10 @@ def test_bad_mos_keys_fail(changes, words):
 
 
 def test_strip_current_just_past_its_cuts():
-    # the left strip of the small cell: 198 TopVia1 carry 277.2 mA, 400 Via4 carry 160 mA; the grid's own
+    # the left strip of the small cell: 190 TopVia1 carry 266 mA, 400 Via4 carry 160 mA; the grid's own
     # limits bind before the strip's at 160 mA in a cell this small
     strip = cells.capacitor_plan("bhips_cf", sizes(SMALL))["mos"]["strips"][0]
-    assert (strip["top_via_cuts"], strip["via4_cuts"]) == (198, 400)
+    assert (strip["top_via_cuts"], strip["via4_cuts"]) == (190, 400)
     assert strip["capacity_ma"] == pytest.approx(160.0)
     with pytest.raises(cells.SizeError, match="left CFT strip"):
         cells.capacitor_plan("bhips_cf", sizes(SMALL, current_ma=160.1))

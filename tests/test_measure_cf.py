@@ -96,3 +96,16 @@ def test_missing_inputs_fail(small, tmp_path):
         measure.well_geometry(folder / "bhips_cf.gds", "nokit_cell")
     with pytest.raises(measure.MeasureError, match="no plan"):
         measure.write_flying_data(tmp_path, tmp_path / "out.json", SMALL)
+
+
+def test_merged_netlist_by_hand(tmp_path):
+    # the wire resistors of the hand-written extraction join every piece to its port, and the substrate to ground
+    target = tmp_path / "merged.spice"
+    removed = measure.merged_netlist(ROOT / "tests" / "cases" / "cf_wells_good.spice", target, ("cap_cmim",))
+    lines = [line.split() for line in target.read_text().splitlines() if line and not line.startswith("*")]
+    print("\n".join(" ".join(words) for words in lines))
+    assert removed == 1
+    devices = [words for words in lines if words[0].startswith("X")]
+    assert [words[1:5] for words in devices] == [["CFT", "CFB", "CFT", "CFT"]] * 2
+    assert [words[:3] for words in lines if words[0].startswith("C")] == [["Cw0", "CFB", "CFT"], ["Cw1", "CFB", "0"]]
+    assert not [words for words in lines if words[0].startswith("R")]

@@ -251,7 +251,8 @@ def draw_mos(layout, canvas, plan, inset):
         place_array(canvas, unit, x, y, block["columns"], full)
         place_array(canvas, unit, x, snap(y + full * height), block["devices"] - full * block["columns"], 1)
 
-    # CFT strips: TopMetal1 over Metal5, TopVia1 between, straps to the top plates, Via4 down to the rails
+    # CFT strips: TopMetal1 over Metal5, TopVia1 between, straps to the top plates, Via4 down to the rails;
+    # TopVia1 spaced as on the switch buses, so that Magic keeps every cut in its place
     pitch = plan["unit_um"] + UNIT_GAP
     x0, y0 = mim_origin(True)
     strap_low = snap(plan["unit_um"] * (0.5 - STRAP_FRACTION / 2))
@@ -264,7 +265,7 @@ def draw_mos(layout, canvas, plan, inset):
         canvas.box("TopMetal1", left, bottom, right, top)
         canvas.box("Metal5", metal5[0], bottom, metal5[1], top)
         drawn = canvas.cuts("TopVia1", left + TOP_VIA_ENCLOSURE, bottom + TOP_VIA_ENCLOSURE, right - TOP_VIA_ENCLOSURE, top - TOP_VIA_ENCLOSURE,
-                            rules.TOP_VIA_SIZE, rules.TOP_VIA_SPACE)
+                            rules.TOP_VIA_SIZE, rules.BUS_TOP_VIA_SPACE)
         if drawn != strip["top_via_cuts"]:
             raise RuntimeError(f"{drawn} TopVia1 drawn in the {strip['side']} strip, the plan has {strip['top_via_cuts']}")
         for row in strip["rows"]:

@@ -87,7 +87,7 @@ The buses are 4 um tall, more than their current needs, for more rows of vias, w
 
 ## Measured
 
-`make measure` simulates each cell in ngspice at every corner of the specification, once from its schematic and once from the netlist that `signoff extract` writes (Magic's extraction with wire resistance and capacitance). A switch is driven at the corner's supply with 50 mV across it, and C_F is measured at 1 MHz with its top plate at half the supply. The figures below come from `make extract` and `make measure` on the cells of `build/stage.json`.
+`make measure` simulates each cell in ngspice at every corner of the specification, once from its schematic and once from the netlist that `signoff extract` writes (Magic's extraction with wire resistance and capacitance). A switch is driven at the corner's supply with 50 mV across it, and C_F is measured at 1 MHz with its top plate at half the supply. It then runs `make measure-cf`, which measures C_F of MIM over MOS and its junction fraction on the cell of `make gds-cf` and `make extract-cf` and writes them to `data/sg13g2_cf.json` for the sizing ([doc/capacitor.rst](doc/capacitor.rst)). The figures below come from `make extract` and `make measure` on the cells of `build/stage.json`.
 
 | Cell | Figure | tt schematic | tt extracted | ss extracted | ff extracted |
 |---|---|---|---|---|---|
