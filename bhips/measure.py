@@ -187,7 +187,7 @@ def measure_flying(plan, view, netlist, gds, corner, folder):
     figures = {"c_f_pf": parse(output, "c_f_pf")}
     # With V_CF held the capacitors carry no charge to the substrate, and once the plates have settled
     # the wires' resistance moves none either, so this run holds neither: the kit's MOS subcircuit
-    # takes ngspice about 30 ms an instance to read, and an rc extraction holds 380,000 resistors.
+    # takes ngspice about 30 ms an instance to read, and an rc extraction holds 360,000 resistors.
     bare = folder / "bare.spice"
     if not merged_netlist(netlist, bare, ("sg13_hv_pmos", "cap_cmim")):
         raise MeasureError(f"{netlist}: no sg13_hv_pmos or cap_cmim")

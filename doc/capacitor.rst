@@ -8,7 +8,7 @@ The cell
 
 The MOS capacitor is the one that ``bhips char`` measures, an sg13_hv_pmos of 10 fingers of 10 x 5 um. Its n-well, source and drain are on CFT and its gate is on CFB, so it is in inversion at V_GS = -V_CF and its well never sees CFB going below VSS at a hard edge.
 
-Each capacitor sits in a unit cell of 55.34 x 15.48 um with its n-taps, its n-well and thick oxide over the whole cell, and its wiring from Metal1 to Metal4. The cell is drawn once and placed in arrays, so every array is one well. The well encloses the Activ by 0.62 um, which sets the width, and no deep n-well is drawn. In the unit cell:
+Each capacitor sits in a unit cell of 55.34 x 15.48 um with its n-taps, its n-well and thick oxide over the whole cell, and its wiring from Metal1 to Metal4. The cell is drawn once and placed in arrays, so all the capacitors share one well, drawn tight around the arrays, and no deep n-well is drawn. The well's edge costs the junction as much as 10 um of its area (0.30 fF/um against 0.031 fF/um2 at tt), so one well holds less than half the junction of a well around each device, about 11.5 against 25 pF by hand at tt. The well encloses the Activ by 0.62 um, which sets the width. In the unit cell:
 
 - Three n-taps lie under a Metal1 bar below the device that joins its source and drain strips.
 - A poly bar joins the gates above the device, contacted to a Metal1 bar.
@@ -75,15 +75,15 @@ The figures below come from ``make gds-cf`` on ``tests/cases/cf_mos_point.toml``
    * - Density deck
      - marks only M1.j and TM2.c, the minimum densities of Metal1 and TopMetal2, which the stage's filler is to meet
    * - signoff drc
-     - PASS, 193 s, no rule waived
+     - PASS, 243 s, no rule waived
    * - signoff lvs
-     - PASS, 221 s
+     - PASS, 246 s
    * - Extraction with resistance
-     - 24 minutes of one core, 386,000 lines (4,000 fingers, 382,000 wire resistors); with capacitance only, 3.5 minutes
+     - 25 minutes of one core, 366,000 lines (4,000 fingers, 362,000 wire resistors); with capacitance only, 3.5 minutes on an earlier drawing of the same cell
 
 ``make density-cf`` runs the kit's density deck over the cell's drawn extent and measures the Activ and GatPoly windows itself, 800 um windows in steps of 400 um as the deck lays them and clipped to the extent. It fails when the deck marks AFil.g3 or when a window holds 65 % of Activ or more. The deck marks AFil.g1 (55 % of the extent) only in a cell that is all MOS capacitors, such as ``tests/cases/cf_mos_small.toml``.
 
-C_F and the junction are measured by ``make measure-cf`` (run by ``make measure``) on the extracted cell at every corner, and written to ``data/sg13g2_cf.json`` for the sizing. C_F is the small-signal capacitance at 1 MHz with the top plate 1.65 V above the bottom plate. The junction is the top plate's charge into the substrate while both plates move by VDD/2 at that V_CF, over the move, as an outer switch moves them. Magic extracts no well junction, so the deck adds the kit's ddnwpsub at the drawn well's area and edge, read from the GDS. That run leaves out the capacitors, which carry no charge to the substrate at a held V_CF, and merges each net's pieces. The hand figures take the device data at V_CF 1.65 V, cap_cmim over the drawn MIM area and the MOS capacitance over the drawn gate, and the well data over the drawn well.
+C_F and the junction are measured by ``make measure-cf`` (run by ``make measure``, 18 minutes of one core) on the extracted cell at every corner, and written to ``data/sg13g2_cf.json`` for the sizing. C_F is the small-signal capacitance at 1 MHz with the top plate 1.65 V above the bottom plate. The junction is the top plate's charge into the substrate while both plates move by VDD/2 at that V_CF, over the move, as an outer switch moves them. Magic extracts no well junction, so the deck adds the kit's ddnwpsub at the drawn well's area and edge, read from the GDS. That run leaves out the capacitors, which carry no charge to the substrate at a held V_CF, and merges each net's pieces. The hand figures take the device data at V_CF 1.65 V, cap_cmim over the drawn MIM area and the MOS capacitance over the drawn gate, and the well data over the drawn well.
 
 .. list-table:: C_F and its junction, extracted, from ``make measure-cf``
    :header-rows: 1
@@ -96,7 +96,7 @@ C_F and the junction are measured by ``make measure-cf`` (run by ``make measure`
      - Junction fraction
      - CFB to substrate (pF)
    * - tt
-     - 1173.05
+     - 1173.06
      - 1149.3
      - 11.475
      - 11.478
@@ -117,12 +117,38 @@ C_F and the junction are measured by ``make measure-cf`` (run by ``make measure`
      - 0.853 %
      - 0.188
 
-The extracted C_F is about 2 % over the hand figure, the coupling of the Metal4 rails under the bottom plates (51 pF in the extraction) less the extracted fingers' smaller overlap capacitance. The junction agrees within 1.3 %. At ss the hand figure's swing starts at VDD/2 of the corner, the run's at 1.65 V. The sizing's model holds 1149 pF and 11.50 pF (1.0 %) at tt.
+The schematic reads 1149.2 pF at tt, as the hand figure does. The extracted C_F is 2 % over it: the extraction adds 50.9 pF between the plates, mostly the Metal4 rails under the bottom plates, and its fingers give 27 pF less, since it writes them with pre_layout=0, with which the kit's model drops its allowance of overlap and fringe capacitance for unextracted wiring. The junction agrees within 1.3 %. At ss the hand figure's swing starts at VDD/2 of the corner, the run's at 1.65 V. The sizing's model holds 1149 pF and 11.50 pF (1.0 %) at tt.
 
 Wiring resistance
 -----------------
 
-WIRING
+The plan estimates the MOS part's wiring from the kit's sheet and cut resistances as Magic takes them. It solves each plate's grid of unit cells, joined sideways by the plate's Metal2 and Metal4 and up and down by its Metal3 line, with every capacitor drawing an equal share. CFT is fed at the strips' Via4 and TopVia1 and CFB at the pads' Via4, and each capacitor's own Via1 and Via2 are added. The figure is the grid's loss over the current squared.
+
+``make measure-cf`` reads the real part of the impedance of the extracted cell without its MIM units at 60 MHz and tt, once as extracted and once with the pieces of each net merged, which leaves the devices' own part.
+
+.. list-table:: Wiring of the MOS part at tt
+   :header-rows: 1
+
+   * - Figure
+     - CFT (mOhm)
+     - CFB (mOhm)
+     - Both (mOhm)
+   * - Plan's estimate
+     - 49.1
+     - 7.1
+     - 56.2
+   * - Extracted, 60 MHz (``make measure-cf``)
+     -
+     -
+     - 131.6 (136.6 less 5.0)
+   * - Extracted resistor network, an equal current into each finger, solved outside the project
+     - 67.8
+     - 67.8
+     - 135.6
+
+The extraction feeds each plate at its one port label. CFB's current then crosses the bottom plates' Metal5 from the label to the pads, and each finger brings its own Metal1 strips and contacts. The estimate holds neither, which accounts for most of the difference on CFB. In the stage the plates are fed where the stage joins them. At the MOS part's share of the 60 mA RMS on C_F (77 %), 131.6 mOhm costs about 0.28 mW.
+
+The first drawing of the cell spaced the strips' TopVia1 0.42 um apart. Magic read each strip's cuts as one contact and tied it to the strip at one point, and the same run read 251.1 mOhm. The strips now space them 0.46 um apart, as the switch buses do.
 
 Well check
 ----------
@@ -148,7 +174,7 @@ Checks
      - on ``tests/cases/cf_mos_small.toml``: the band holds Metal1 to Metal4 only, the capacitors are arrays of one unit cell, the gate area is the plan's, the well is one and holds all Activ, no deep n-well, the ports are labelled on their metal, and the MIM-only cell of ``tests/cases/first_cells.toml`` is shape for shape the cell drawn before this change
    * - The well check
      - ``tests/test_cf_wells.py``, ``make check-cf``
-     - see below
+     - a body on CFB and a gate on CFT each named, ports joined by wiring, a missing file, garbled text and a netlist with no MOS capacitor refused, signoff's and Magic's netlist forms both read, and the planted bug applied to a copy of the generator, drawn and failed
    * - C_F and the junction
      - ``tests/test_measure_cf.py``
-     - see Results
+     - the small cell's schematic at tt against the hand figures (C_F within 2 %, junction within 3 %), each corner of ``data/sg13g2_cf.json`` against them (C_F up to 5 % over, junction within 5 %), the merged netlist by hand, and a missing netlist, layout or plan and a garbled layout refused
