@@ -6,6 +6,8 @@ MOS_SPEC ?= tests/cases/pa_driver_mos.toml
 # the design point the cells are drawn at; the optimiser's own choice is make stage-best
 POINT ?= tests/cases/first_point.toml
 DEVICES ?= data/sg13g2_devices.json
+# the drawn C_F's measured junction, from make measure
+CF_DATA ?= data/sg13g2_cf.json
 SIZES ?= $(BUILD)/stage.json
 BUILD ?= build
 CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf bhips_driver bhips_divider bhips_precharge bhips_decap bhips_stage
@@ -40,8 +42,8 @@ stage-best: | install
 # the stage with C_F of MIM over MOS, sized but not drawn yet
 .PHONY: stage-mos
 stage-mos: $(BUILD)/stage_mos.json
-$(BUILD)/stage_mos.json: $(MOS_SPEC) $(DEVICES) signoff/bhips.limits.toml $(wildcard bhips/*.py) | install
-	$(PYTHON) -m bhips.cli size stage --spec $(MOS_SPEC) --devices $(DEVICES) --out $@
+$(BUILD)/stage_mos.json: $(MOS_SPEC) $(DEVICES) $(CF_DATA) signoff/bhips.limits.toml $(wildcard bhips/*.py) | install
+	$(PYTHON) -m bhips.cli size stage --spec $(MOS_SPEC) --devices $(DEVICES) --capacitor $(CF_DATA) --out $@
 
 # the committed copy of the MIM over MOS record that pytest reads; remake it after a change to the sizing
 .PHONY: stage-mos-case

@@ -22,6 +22,8 @@ From the bottom edge up:
 - The MIM array, drawn as before (units at a 3 um gap, top plates joined on TopMetal1, bottom plates on Metal5) with its Metal5 on the cell's bottom edge. MOS capacitors fill the area under it.
 - The band, from the cell's left edge, ``band_width_um`` wide and as many rows as the remaining capacitors need. It holds Metal1 to Metal4 only, so the stage can route over it on Metal5 and above.
 
+The sizing's floorplan lays the band over the whole C_F row but for a notch at its top right, where the pre-charge and the divider stand, and writes that notch into ``build/stage_mos.json`` as ``notch_um``. The cell does not draw the notch yet, so the plan refuses that key, and ``tests/cases/cf_mos_point.toml`` takes a plain band 640 um wide.
+
 CFB reaches the bottom plates through Via4 from every CFB pad that lies under a plate. CFT reaches the top plates through a strip at each side of the MIM array: Via4 from the Metal4 rails to a Metal5 strip, TopVia1 to a TopMetal1 strip, and a TopMetal1 strap from the strip into the top plate of each row. The right strip runs beside the full rows only. Each strip alone carries the whole current of C_F, 60 mA RMS at the drawn point unless the sizes name ``current_ma``, and the plan refuses a cell whose left strip, grid or pads cannot carry it.
 
 Ports

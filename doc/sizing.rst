@@ -115,7 +115,7 @@ Model
 
 For each corner and output voltage the model solves the inductor current over one period. In each of the states (PWM_A, PWM_B) the switch node sees an open-circuit voltage (0, V_CF, VDD - V_CF or VDD) through the channel and wiring resistance of the two switches that conduct, so the current in each state is an exponential towards its own final value. The periodic start current follows from the product of the states. The falling edges of PWM_A and PWM_B stay 180 degrees apart and the rising edges move. The two duties are solved so that the mean current is the load current and the inductor returns the charge that the flying domain needs. With ``flying_supply = "keeper"`` the keeper returns it instead and the inductor's net charge on C_F is zero. With ``"inductor"`` the trim of the duties returns it, and a ``[keeper]`` table keeps the keeper armed on ``armed_ua``, counted in the keeper term. Where the trim (half the difference of the duties) would pass ``trim_limit``, the keeper takes the flying domain over in that case, and the term is the charge it returns plus ``standing_ua``.
 
-C_F is the MIM units at the corner's cap_cmim density, plus, with ``mim_mos``, the MOS gate area at the device data's MOS capacitance at V_CF = VDD/2. The MOS array's well is its drawn area, the gate area over ``activ_fraction`` times ``gate_per_activ``, laid under the MIM units and in a band above them across the C_F row, but for a notch at the band's top right where the pre-charge and the divider stand. The MIM units then run in 12 columns at the bottom of the row, so that every switch's strap lands on a unit. Its junction to the substrate, the well's area and edge at the data's well figures, is a capacitance of CFT to ground, so it moves with the top plate at every A edge.
+C_F is the MIM units at the corner's cap_cmim density, plus, with ``mim_mos``, the MOS gate area at the device data's MOS capacitance at V_CF = VDD/2. The MOS array's well is its drawn area, the gate area over ``activ_fraction`` times ``gate_per_activ``, laid under the MIM units and in a band above them across the C_F row, but for a notch at the band's top right where the pre-charge and the divider stand. The MIM units then run in 12 columns at the bottom of the row, so that every switch's strap lands on a unit. Its junction to the substrate, the well's area and edge at the data's well figures, is a capacitance of CFT to ground, so it moves with the top plate at every A edge. With ``--capacitor data/sg13g2_cf.json``, as ``make stage-mos`` runs it, the junction is instead the drawn C_F's own, measured by ``make measure`` on the extracted bhips_cf at every corner and taken per um2 of MOS gate (``doc/capacitor.rst``).
 
 From that current the model takes:
 
