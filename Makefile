@@ -11,7 +11,7 @@ BUILD ?= build
 CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf bhips_driver bhips_divider bhips_precharge bhips_decap bhips_stage
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install devices stage views gds extract measure check-layout check-current check-mim test signoff
+.PHONY: all install devices stage views gds fill extract measure check-layout check-current check-mim check-density test signoff
 
 all: install gds
 
@@ -46,11 +46,16 @@ $(BUILD)/stage_mos.json: $(MOS_SPEC) $(DEVICES) signoff/bhips.limits.toml $(wild
 views: $(if $(filter $(BUILD)/stage.json,$(SIZES)),stage)
 	$(PYTHON) -m bhips.cli layout --sizes $(SIZES) --build $(BUILD)
 
-# layouts from the plans
+# layouts from the plans, and the stage filled
 gds: views
 	@for cell in $(CELLS); do \
 		$(KLAYOUT) -zz -r bhips/layout/draw.py -rd plan=$(BUILD)/layout/$$cell.json -rd gds=$(BUILD)/gds/$$cell.gds || exit 1; \
 	done
+	$(MAKE) fill
+
+# the kit's filler on the drawn stage, with Activ fill only up to 45 %
+fill:
+	$(PYTHON) -m bhips.layout.fill $(BUILD)/gds/bhips_stage.gds --work $(BUILD)/fill --klayout $(KLAYOUT)
 
 # the switch cells alone, or the stage alone over the drawn cells, for the planted faults that
 # touch only their generators
@@ -61,6 +66,7 @@ gds-switches: views
 	done
 gds-stage: views
 	$(KLAYOUT) -zz -r bhips/layout/draw.py -rd plan=$(BUILD)/layout/bhips_stage.json -rd gds=$(BUILD)/gds/bhips_stage.gds
+	$(MAKE) fill
 
 # extracted netlists of every cell but the stage, as sign-off extracts them; no test reads the
 # stage's, and signoff run extracts it itself
@@ -102,6 +108,10 @@ wiring-stage: | install
 .PHONY: decoupling-bench
 decoupling-bench: | install
 	signoff sim signoff/decoupling.toml decoupling --corner tt --out $(BUILD)/decoupling
+
+# the stage's global and 800 um window densities against the kit's rules, drawn and filled
+check-density:
+	$(PYTHON) -m bhips.checks.density $(BUILD)/gds/bhips_stage.gds
 
 # straps, buses and via arrays against their current
 CURRENT_CELLS := bhips_psw bhips_psw_inner bhips_nsw bhips_nsw_iso bhips_stage

@@ -117,7 +117,7 @@ These findings concern the C_F of MIM over MOS at a low switching frequency. The
      - major
      - The density deck caps Activ at 55 % of the drawn extent (AFil.g1). The MOS of C_F, the decoupling, the switches and the drivers share it.
      - One Activ budget in the sizing, the decoupling sized from the charge at each edge with the hard plate edge, and the stage checked with the density deck.
-     - The sizing holds Activ of the MOS array, the decoupling, the switches and the drawn blocks within ``activ_budget`` of the floorplan's box. ``tests/test_sizing.py`` shows that a budget just under the chosen point's Activ changes the choice, and ``tests/test_spec.py`` refuses a budget over 55 %. The area estimate holds the decoupling and the routing and is within 1 % of the drawn stage (963,619 against 955,338 um2, ``tests/test_sizing.py``). At the MIM over MOS point the decoupling and the area row, not the Activ budget, limit the MOS to 200,000 um2 of gate, and Activ is 47.4 %. ``tests/test_sizing_mos.py`` holds the hard plate edge's charge in the decoupling's edge cases. The density check of the drawn stage is not built yet.
+     - The sizing holds Activ of the MOS array, the decoupling, the switches and the drawn blocks within ``activ_budget`` of the floorplan's box. ``tests/test_sizing.py`` shows that a budget just under the chosen point's Activ changes the choice, and ``tests/test_spec.py`` refuses a budget over 55 %. The area estimate holds the decoupling and the routing and is within 1 % of the drawn stage (963,619 against 955,338 um2, ``tests/test_sizing.py``). At the MIM over MOS point the decoupling and the area row, not the Activ budget, limit the MOS to 200,000 um2 of gate, and Activ is 47.4 %. ``tests/test_sizing_mos.py`` holds the hard plate edge's charge in the decoupling's edge cases. ``signoff run`` drc checks the drawn stage with the kit's density deck (density = true), after ``make gds`` has filled it with the kit's filler, Activ only up to 45 %. The filled stage has 44.65 % Activ, 49.03 % in its densest window, and meets every density rule but M1.j, with Metal1 at 33.65 % against 35 % (``make check-density``, ``doc/stage.rst``).
    * - 17
      - major
      - At light load the trim runs out, and with the keeper released V_CF falls to 1.2 V within about 1 us.

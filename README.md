@@ -215,7 +215,7 @@ On the extracted cells the hold is void at every corner, because the extracted b
 
 ## Stage top cell
 
-`bhips_stage` is the stage laid out whole: P1, P2, N1 and N2 in a row, C_F over them, the pre-charge and the divider beside C_F, the gate driver on top and 1.08 nF of hv MOS decoupling (`bhips_decap`) along the bottom edge. Every size comes from `build/stage.json`. The schematic is hierarchical, one line for each cell, so LVS compares every device of every cell. The project's own router joins the cells on TopMetal2 and TopMetal1, with every wire and cut array sized for the RMS current of its branch, and writes its routes into the plan for `make check-current`. [doc/stage.rst](doc/stage.rst) describes the floorplan, the pins and the router.
+`bhips_stage` is the stage laid out whole: P1, P2, N1 and N2 in a row, C_F over them, the pre-charge and the divider beside C_F, the gate driver on top and 1.08 nF of hv MOS decoupling (`bhips_decap`) along the bottom edge. Every size comes from `build/stage.json`. The schematic is hierarchical, one line for each cell, so LVS compares every device of every cell. The project's own router joins the cells on TopMetal2 and TopMetal1, with every wire and cut array sized for the RMS current of its branch, and writes its routes into the plan for `make check-current`. `make gds` then fills the stage with the kit's own filler script, with Activ fill only up to 45 %. [doc/stage.rst](doc/stage.rst) describes the floorplan, the pins, the router and the fill.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -223,6 +223,8 @@ On the extracted cells the hold is void at every corner, because the extracted b
 | MIM of the stage | 174,375 um2 in 31 units of 5,625 um2 | at most 174,800 um2, and 5,625 um2 a device | make check-mim |
 | worst routed wire | 41.25 mA in 45.0 mA (CFT to the pre-charge, TopMetal1) | its capacity | make check-current |
 | worst routed cut array | 21.9 mA in 22.4 mA (VDD into the driver, TopVia1) | its capacity | make check-current |
+| Activ, drawn and filled | 31.72 % and 44.65 %, 49.03 % in the densest window | 35 to 55 %, at most 65 % in a window | make gds check-density |
+| Metal1, drawn and filled | 5.08 % and 33.65 % (missed) | at least 35 % | make gds check-density |
 
 The decoupling is sized so that V(VDD) - V(VSS) in the stage moves by at most 100 mV after an edge of P1, until P1 switches again, with 1 nH and 0.1 Ohm bond wires on VDD and on VSS. `bhips/decoupling.py` solves the series RLC step response of that loop with the edge current and the rail drivers' charge at every corner and output, and picks the least number of rows that holds 100 mV.
 
@@ -242,10 +244,10 @@ You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspic
 
 | Command | What it does |
 |---|---|
-| `make` | Installs what is missing into `.venv`, sizes the stage into `build/stage.json`, writes the cell plans and schematics, and draws every cell into `build/gds` |
+| `make` | Installs what is missing into `.venv`, sizes the stage into `build/stage.json`, writes the cell plans and schematics, draws every cell into `build/gds`, and fills the stage with the kit's filler |
 | `make test` | Runs the unit tests, `make check-layout`, `make check-current` and the whole sign-off, and prints the open items of `signoff/pending` |
 
-The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
+The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make fill`, the kit's filler on the drawn stage (part of `make gds`), `make check-density`, the stage's densities, drawn and filled, against every rule of the kit's density deck, `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
 
 ## Known gaps
 
@@ -259,7 +261,9 @@ The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` a
 - The level shifters pull their latch nodes to VSS, below CFB, so the flying gates they drive see up to VDD across their oxide, the hv devices' rating.
 - The keeper returns the inner gates' charge all the time, not only during soft start. Its hold while the drivers switch is shown only on the schematic cells at tt and ff, because the extracted driver passes no 450 MHz PWM pulse, and the keeper_hold row is a stretch row for that reason. From a cold start V_CF sags to 1.31 V at ff before the keeper catches up, and P1 then reaches 2.174 V.
 - The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
-- The sizing holds Activ to 55 % of the whole stage (AFil.g1) but not to 65 % in each 800 um window (AFil.g3). The drawn decoupling is 86 % Activ, and the MOS array is counted at 64 %.
+- The sizing holds Activ to 55 % of the whole stage (AFil.g1) but not to 65 % in each 800 um window (AFil.g3). The drawn decoupling is 86 % Activ, and the MOS array is counted at 64 %. The drawn stage with its fill is at 49.03 % in its densest window (`make gds check-density`).
+- The filled stage misses M1.j: Metal1 is 33.65 % against 35 %, because the kit's fill squares seldom fit between the Metal1 strips of the decoupling, a third of the stage. `signoff run` drc fails on `bhips_stage/density` for that rule alone, and the locked list of open items takes no new row for it. `tests/test_fill.py` holds it as a listed miss.
+- Magic reads the stage's fill as floating nets with no capacitance, yet lets it shield the wires above it from the substrate. The filled stage extracts with 63,702 fF of wiring against 68,464 fF as drawn, and CFB's 2,220 fF to VSS vanishes (`signoff run --only pex`, [doc/stage.rst](doc/stage.rst)). The decoupling bench's 62.76 mV was run on the stage before its fill.
 - The sizing's optimiser is not exhaustive. Its brute-force check (`tests/test_sizing.py`, `tests/test_sizing_mos.py`) sweeps every frequency and C_F step, but the four widths only together at three scales.
 - The MOS junction figures come from the kit's deep n-well model (ddnwpsub), because the kit has no model of a plain n-well to substrate junction. The driver overhead and the armed keeper draw of `tests/cases/pa_driver_mos.toml` are targets of the next driver and keeper, not measured figures.
 - The wiring resistance of the stage's switch paths comes from a resistance extraction of the stage without its decoupling (`make wiring-stage`), because signoff extracts the stage with capacitance only. It takes about 5 minutes and is not part of `make test`, and neither is `make wiring` on the switch cells, so CI holds the 10 % rule on no drawn cell; `tests/test_wiring.py` runs the command on small networks only. N1 has the least margin, 9.17 % of its channel. The rule is held against `channel_ohm`, the channel resistance at the worst corner, as the sizing takes it. Against the tt channel, which is about 1.5 times lower, N1's path of 0.387 Ohm is 13.8 % of its 2.81 Ohm R_on in the measured table above, so at tt the wiring is over a tenth of the channel.
