@@ -13,7 +13,7 @@ BUILD ?= build
 CELLS := bhips_nsw bhips_psw bhips_psw_inner bhips_nsw_iso bhips_cf bhips_driver bhips_divider bhips_precharge bhips_decap bhips_stage
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install devices stage views gds extract measure check-layout check-current check-mim test signoff
+.PHONY: all install devices stage views gds fill extract measure check-layout check-current check-mim check-density test signoff
 .PHONY: gds-cf extract-cf check-cf measure-cf density-cf
 
 all: install gds
@@ -59,6 +59,11 @@ gds: views
 	@for cell in $(CELLS); do \
 		$(KLAYOUT) -zz -r bhips/layout/draw.py -rd plan=$(BUILD)/layout/$$cell.json -rd gds=$(BUILD)/gds/$$cell.gds || exit 1; \
 	done
+
+# the kit's filler on the drawn stage, in place, with Activ fill only up to 45 %. It is not part of
+# make gds yet, because the filled stage misses M1.j (doc/stage.rst).
+fill:
+	$(PYTHON) -m bhips.layout.fill $(BUILD)/gds/bhips_stage.gds --work $(BUILD)/fill --klayout $(KLAYOUT)
 
 # the switch cells alone, or the stage alone over the drawn cells, for the planted faults that
 # touch only their generators
@@ -141,6 +146,11 @@ keeper-hold-bench: | install
 .PHONY: decoupling-bench
 decoupling-bench: | install
 	signoff sim signoff/decoupling.toml decoupling --corner tt --out $(BUILD)/decoupling
+
+# the stage's global and 800 um window densities against the kit's rules, drawn and filled; a report
+# while signoff's density check is not yet set on the stage
+check-density:
+	$(PYTHON) -m bhips.checks.density $(BUILD)/gds/bhips_stage.gds
 
 # straps, buses and via arrays against their current
 CURRENT_CELLS := bhips_psw bhips_psw_inner bhips_nsw bhips_nsw_iso bhips_stage
