@@ -165,8 +165,12 @@ driver-bench: | install
 # The long comparisons that pytest runs short, in full: the tests marked full, and every frequency,
 # corner and run of the others. None is part of make test.
 FULL_PYTEST = $(PYTHON) -m pytest -v -s --full
-.PHONY: sizing-check stage-mos-check driver-runs full-checks
-full-checks: sizing-check stage-mos-check driver-runs
+.PHONY: sizing-check stage-mos-check driver-runs fill-check full-checks
+full-checks: sizing-check stage-mos-check driver-runs fill-check
+
+# a filled copy of the drawn stage against the kit's density rules
+fill-check: gds
+	$(FULL_PYTEST) tests/test_fill.py -k built_stage
 
 # the optimiser on every frequency of the feasible case and pa_driver.toml, and the brute-force grid
 # on those and on build/stage_mos.json

@@ -246,7 +246,7 @@ You need the tools of the `chip` machine on PATH (klayout, magic, netgen, ngspic
 |---|---|
 | `make` | Installs what is missing into `.venv`, sizes the stage into `build/stage.json`, writes the cell plans and schematics, draws every cell into `build/gds` |
 | `make test` | Runs the unit tests, `make check-layout`, `make check-current` and the whole sign-off, and prints the open items of `signoff/pending` |
-| `make full-checks` | Runs the long comparisons that `make test` runs short: `make sizing-check`, `make stage-mos-check` and `make driver-runs` |
+| `make full-checks` | Runs the long comparisons that `make test` runs short: `make sizing-check`, `make stage-mos-check`, `make driver-runs` and `make fill-check`, which fills a copy of the drawn stage and holds it to the kit's density rules |
 
 The other targets are `make stage` (the sizing of `tests/cases/pa_driver.toml` at the drawn point `tests/cases/first_point.toml`), `make stage-best` (the optimiser's own choice for the same specification, into `build/stage_best.json`), `make stage-mos` (the stage with C_F of MIM over MOS, into `build/stage_mos.json`), `make stage-mos-case` (the committed copy `tests/cases/stage_mos.json` of `build/stage_mos.json`, which the tests read), `make driver-bench` (the driver bench at every corner and output), `make views` (plans in `build/layout`, schematics in `build/spice`), `make gds`, `make extract`, `make measure`, `make check-layout`, the project's own check that every switch channel lies inside a closed tap ring tied to its body net, `make check-current`, the project's own check of the drawn metal against its current, `make check-mim`, which holds the stage's MIM to the kit's limits, `make fill`, the kit's filler on the drawn stage (not part of `make gds` yet), `make check-density`, a report of the stage's densities, drawn and filled, against every rule of the kit's density deck, `make gds-cf`, `make extract-cf`, `make check-cf`, `make density-cf` and `make measure-cf`, the flying capacitor of MIM over MOS alone (its drawing, extraction, well check, density and C_F), `make wiring` and `make wiring-stage`, the wiring resistance of the switch paths, and `make devices`, which remakes the committed device data with `bhips char` (run it only when the kit changes). The check's limits are in `python -m bhips.checks.guard_ring --help`. `bhips size stage --thesis-example` prints the minimum C_F of the thesis's own example.
 
@@ -266,7 +266,7 @@ The unit tests run each long comparison short, and the make targets of `make ful
 - The outer switches are driven rail to rail. The VDD/2 swing with stacked drivers is not modelled.
 - The sizing holds Activ to 55 % of the whole stage (AFil.g1) but not to 65 % in each 800 um window (AFil.g3). The drawn decoupling is 86 % Activ, and the MOS array is counted at 64 %.
 - The sizing's optimiser is not exhaustive. Its brute-force check (`make sizing-check`, with `tests/test_sizing.py` and `tests/test_sizing_mos.py`) sweeps every frequency and C_F step, but the four widths only together at three scales. CI runs it at one frequency of each case.
-- The filled stage misses M1.j: Metal1 is 33.65 % against 35 %, because the kit's fill squares seldom fit between the Metal1 strips of the decoupling, a third of the stage. The locked list of open items takes no new row for it, so `make gds` does not fill the stage and `signoff/bhips.toml` does not set density = true on bhips_stage yet. `make fill check-density` shows the figures, and `tests/test_fill.py` holds the miss as listed.
+- The filled stage misses M1.j: Metal1 is 33.65 % against 35 %, because the kit's fill squares seldom fit between the Metal1 strips of the decoupling, a third of the stage. The locked list of open items takes no new row for it, so `make gds` does not fill the stage and `signoff/bhips.toml` does not set density = true on bhips_stage yet. `make fill check-density` shows the figures, and `tests/test_fill.py` holds the miss as listed, run by `make fill-check`.
 - Magic reads the stage's fill as floating nets with no capacitance, yet lets it shield the wires above it from the substrate. The filled stage extracts with 63,702 fF of wiring against 68,464 fF as drawn, and CFB's 2,220 fF to VSS vanishes (`make fill` then `signoff run --only pex`, [doc/stage.rst](doc/stage.rst)). The decoupling bench's 62.76 mV was run on the stage before its fill.
 - The MOS junction figures come from the kit's deep n-well model (ddnwpsub), because the kit has no model of a plain n-well to substrate junction. The driver overhead and the armed keeper draw of `tests/cases/pa_driver_mos.toml` are targets of the next driver and keeper, not measured figures.
 - The wiring resistance of the stage's switch paths comes from a resistance extraction of the stage without its decoupling (`make wiring-stage`), because signoff extracts the stage with capacitance only. It takes about 5 minutes and is not part of `make test`, and neither is `make wiring` on the switch cells, so CI holds the 10 % rule on no drawn cell; `tests/test_wiring.py` runs the command on small networks only. N1 has the least margin, 9.17 % of its channel. The rule is held against `channel_ohm`, the channel resistance at the worst corner, as the sizing takes it. Against the tt channel, which is about 1.5 times lower, N1's path of 0.387 Ohm is 13.8 % of its 2.81 Ohm R_on in the measured table above, so at tt the wiring is over a tenth of the channel.
