@@ -98,8 +98,7 @@ density-cf:
 # extracted netlists of every cell but the stage, as sign-off extracts them; no test reads the
 # stage's, and signoff run extracts it itself
 extract:
-	signoff extract signoff/bhips.toml $(filter-out bhips_stage bhips_decap,$(CELLS))
-	signoff extract signoff/cells.toml bhips_decap
+	signoff extract signoff/bhips.toml $(filter-out bhips_stage,$(CELLS))
 
 # on-resistance and capacitance at every corner
 measure:

@@ -312,6 +312,6 @@ Checks
      - ``tests/faults/sw_short.patch`` shorts SW to CFT, and signoff lvs must fail
      - ``signoff run`` faults
 
-``signoff run`` drc counts the MIM of every listed cell together, so bhips_cf and bhips_stage each read twice their MIM against MIM.gR. That item stands in ``signoff/pending`` as a 'tool:' row, and ``make check-mim`` holds the limit in its place. bhips_cf stays listed because the pre-charge and keeper benches hold it. bhips_decap is not listed in ``signoff/bhips.toml``, because no fault or bench needs it on its own, and it is checked inside the stage alone. ``signoff/cells.toml`` lists it so that ``make extract`` writes its netlist for the cell tests.
+``signoff run`` drc counts the MIM of every listed cell together, so bhips_cf and bhips_stage each read twice their MIM against MIM.gR. That item stands in ``signoff/pending`` as a 'tool:' row, and ``make check-mim`` holds the limit in its place. bhips_cf stays listed because the pre-charge and keeper benches hold it. bhips_decap stays listed too, because signoff's LVS of the stage takes each placed cell's subcircuit from the listed cells' schematics.
 
 ``make wiring`` judges each path against 10 % of its channel resistance at the sizing's worst corner, the highest one, where the budget of ``build/stage.json`` is set, and prints its share of the channel at tt beside it. At tt, N2 (10.18 %) and N1 (13.77 %) are over 10 % of their channel (``make wiring-stage`` on the stage as drawn). That is a listed miss, and it stands until the stage is redrawn at its next point.

@@ -290,6 +290,6 @@ The planted faults are patches in `tests/faults`, each applied by `signoff` to a
 
 Each fault's build redraws only the cells its patch touches (`make gds-switches` or `make gds-stage`) over the cells already drawn.
 
-The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, the pre-charge's and keeper's figures of the tables above, and the stage's supply move after an edge (vdd_move, at tt). signoff extracts bhips_decap and bhips_stage with capacitance only, because Magic's resistance extraction of the decoupling does not end in CI's time. signoff's drc counts the MIM of every listed cell together against MIM.gR, so that item stands in `signoff/pending` as a 'tool:' row for bhips_cf and bhips_stage, and `make check-mim` holds the stage to the limit. bhips_decap is signed off inside bhips_stage only, because no fault or bench needs it on its own, and `signoff/cells.toml` lists it for the extraction the tests read. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet. Its run takes about 14 minutes of one core at ff and gives no figure there, so it stands in `signoff/keeper_hold.toml` and runs by hand (`make keeper-hold-bench`).
+The rows of the project's own in `signoff/bhips.toml` hold the divider's current and settling, the pre-charge's and keeper's figures of the tables above, and the stage's supply move after an edge (vdd_move, at tt). signoff extracts bhips_decap and bhips_stage with capacitance only, because Magic's resistance extraction of the decoupling does not end in CI's time. signoff's drc counts the MIM of every listed cell together against MIM.gR, so that item stands in `signoff/pending` as a 'tool:' row for bhips_cf and bhips_stage, and `make check-mim` holds the stage to the limit. keeper_hold is a stretch row, because the locked list of open items takes no new row and the hold can't be measured on the extracted cells yet. Its run takes about 14 minutes of one core at ff and gives no figure there, so it stands in `signoff/keeper_hold.toml` and runs by hand (`make keeper-hold-bench`).
 
 The answers to the design review are in `doc/design_review.rst`.
