@@ -16,8 +16,8 @@ The specification names the flying capacitor's technology. `tests/cases/pa_drive
 | Row | Limit | mim, worst predicted | mim_mos, worst predicted |
 |---|---|---|---|
 | efficiency | at least 80 % | 17.0 % at ff 1.2 V, missed | 68.2 % at ff 1.2 V, missed |
-| cf_ripple | at most 300 mV | 248 mV | 229 mV |
-| vds_peak | at most 2.2 V | 2.106 V | 2.147 V |
+| cf_ripple | at most 300 mV | 248 mV, but the drawn stage misses the row because its switches do not follow the 450 MHz PWM | 229 mV |
+| vds_peak | at most 2.2 V | 2.106 V, but the drawn stage misses the row for the same reason | 2.147 V |
 | stage_area | at most 1.2 mm2 | 0.964 mm2 (the drawn stage is 0.955 mm2) | 1.092 mm2 |
 
 The efficiency row is predicted out of reach with both, and the sizing names it as missed and exits 0. With cap_cmim alone the drivers' measured energy (2.6 and 1.6 times the switches' gate energy again) and the keeper, which returns the flying drivers' charge, take most of the loss at 450 MHz. The optimiser's own best for it today (`make stage-best`) is 400 MHz at 17.9 %. With MIM over MOS the decoupling and the area row set the point. Soft edges step the current in P1 by up to 112 mA, and the decoupling that holds VDD within 150 mV for them leaves room for 0.9 nF of MOS capacitance, so f_sw is 60 MHz, not the 25 to 35 MHz of the plan. Hard edges would need little decoupling, but SW then runs 0.4 V or more past its rail before the incoming switch takes over, and the V_DS row fails. The MOS point also takes the next driver's and keeper's targets (30 % overhead, 50 uA armed), not measured figures. [doc/sizing.rst](doc/sizing.rst) gives the breakdown, the second simulation and three attempts with cap_cmim alone.
@@ -206,12 +206,12 @@ The locked divider_ratio row names bhips_stage, so `signoff run` leaves it unmea
 |---|---|---|---|---|---|
 | V_CF against VDD/2 at the end of the ramp | -0.288 % | -0.472 % | -0.148 % | -1 to 1 % | signoff run, extracted |
 | P1's V_DS during the ramp | 1.655 V | 1.575 V | 1.735 V | at most 2.2 V | signoff run, extracted |
-| leakage, EN high and KEEP low | 0.127 uA | 0.133 uA | 0.133 uA | at most 1 uA | signoff run, extracted |
+| leakage, EN high and KEEP low, with the bench's rshunt current | 0.127 uA | 0.133 uA | 0.133 uA | at most 1 uA | signoff run, extracted |
 | keeper clamp | 31.89 mA | 23.67 mA | 37.63 mA | at least 20.34 mA | signoff run, extracted |
 | largest V_DS, D at 0 with the keeper on | 1.698 V | 1.639 V | 1.832 V | at most 2.2 V | signoff run, extracted |
 | V_CF held against VREF while switching | -51.2 mV | void | -25.2 mV | -100 to 100 mV (stretch) | make keeper-hold-bench, schematic |
 
-On the extracted cells the hold is void at every corner, because the extracted bhips_driver passes none of the 0.81 ns PWM pulses at 450 MHz and the inner drivers draw under 0.4 mA. At ss the schematic drivers draw only 2.4 mA. The keeper costs 2.4 mW of its own bias at tt on top of the (VDD - V_CF) times its current, 32.3 mW in all, which the loss model counts.
+The leakage figures count the current of the bench's rshunt of 10 GOhm on every node (`.options rshunt=1e10` in `benches/precharge.sp`), so they bound the cell's own leakage from above. On the extracted cells the hold is void at every corner, because the extracted bhips_driver passes none of the 0.81 ns PWM pulses at 450 MHz and the inner drivers draw under 0.4 mA. At ss the schematic drivers draw only 2.4 mA. The keeper costs 2.4 mW of its own bias at tt on top of the (VDD - V_CF) times its current, 32.3 mW in all, which the loss model counts.
 
 ## Stage top cell
 
@@ -256,7 +256,7 @@ The unit tests run each long comparison short, and the make targets of `make ful
 
 - The sizing's model takes every edge as instant. A transient of the stage at the chosen widths shows the kit's gate resistance delaying the edges by tens of ps, so the B rising edge reverses 17 to 32 mA deeper than predicted and the model's duties deliver 18.8 of the 30 mA at 2.4 V. At ss and 1.2 V the chosen point reverses the current by only 5.1 and 5.9 mA at the rising edges, which swings no node in a dead time. The model also misses three of its loss comparisons (conduction at high current, the diode term and a hard edge) and the sign of the balance trim above D = 0.5. [doc/sizing.rst](doc/sizing.rst) lists every miss.
 - The gate driver misses the 2.2 V V_DS limit or a turn-on at every corner on the driver bench, and its listed misses in `tests/test_driver_runs.py` name each. `make driver-runs` runs them all, and CI runs only tt at 1.2 V. The flying logic at V_CF is too slow for 450 MHz, P2 is not turned on in time at the B rising edge, and at D near 0.8 the short pulses of N2 do not get through. [doc/driver.rst](doc/driver.rst) gives the figures.
-- On the driver's own extraction the bench's latency run ends in an error at tt: with no inductor current the extracted driver never turns P2 on while PWM_B is high, where the schematic turns it on through its bypass. The cause is not found, and the tests run the driver's schematic with the extracted switch cells. The keeper bench finds that the extracted driver passes none of the 0.81 ns PWM pulses at 450 MHz at any corner, so its inner drivers draw under 0.4 mA there. In a probe a capacitance-only extraction of the driver switched at 100 MHz with about 4 ns from PWM_A to P1's gate, so the extracted driver is too slow for 450 MHz.
+- On the driver's own extraction the bench's latency run ends in an error at tt: with no inductor current the extracted driver never turns P2 on while PWM_B is high, where the schematic turns it on through its bypass. The cause is not found, and the tests run the driver's schematic with the extracted switch cells. The keeper bench finds that the extracted driver passes none of the 0.81 ns PWM pulses at 450 MHz at any corner, so its inner drivers draw under 0.4 mA there. At ss the extracted inner drivers do not follow PWM_B within a 20 ns state, so the extracted driver fails at the drawn point and at any point whose states last 20 ns or less.
 - The driver bench holds the inductor current at each edge's value, and its 2 nF of decoupling and its keeper are bench elements. The stage's own decoupling is 1.08 nF (bhips_decap), sized for the window until the next edge of P1. If the stage stopped switching after an edge, the bond wires would ring the supply by up to 202 mV at ff and 2.4 V.
 - The decoupling bench (the vdd_move row) runs by hand with `make decoupling-bench`, not in `signoff run`, because one run of the extracted stage takes 13 minutes of one core. CI does not hold it.
 - The decoupling cell and the stage are extracted with capacitance only, because Magic's resistance extraction of the capacitor's 2,430 fingers does not end in CI's time. Benches of the stage see no wire resistance.
@@ -277,7 +277,7 @@ The unit tests run each long comparison short, and the make targets of `make ful
 
 ## Sign-off
 
-The project needs the `signoff` command, which runs the kit's DRC, LVS with device sizes, extraction with wire resistance and capacitance, the benches and the planted faults. Its configuration is `signoff/bhips.toml`, which includes the locked specification `signoff/bhips.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which names every row, cell and fault of the specification that is not built yet.
+The project needs the `signoff` command, which runs the kit's DRC, LVS with device sizes, extraction with wire resistance and capacitance, the benches and the planted faults. Its configuration is `signoff/bhips.toml`, which includes the locked specification `signoff/bhips.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which names every row, cell and fault of the specification that is not built or not met yet.
 
 The planted faults are patches in `tests/faults`, each applied by `signoff` to a copy of the project.
 
